@@ -1,0 +1,70 @@
+* charge amplifier of half H, built from the chargeamp cell's own parts with its loops opened
+* A series source at each loop's amplifier input breaks it. The parts and sizes are those of
+* the chargeamp cell, which must be kept in step.
+.include ../netlist/ota.spice
+.include ../netlist/cmfb.spice
+.include ../netlist/icmfb.spice
+.include ../netlist/switch.spice
+.include sensor.spice
+
+* supply, references, phases of half H
+vsup vdd 0 {vdd}
+vrh rh 0 {vrefh}
+rrh rh vrefh 100
+vrl rl 0 {vrefl}
+rrl rl vrefl 100
+vcm0 cm 0 dc {vcm} ac 0
+rcm cm vcm 100
+vrst rst 0 {reset*vdd}
+vrstb rstb 0 {(1-reset)*vdd}
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+vaccel accel 0 0
+
+xbias vdd 0 vbn vbp vcn vcp bias
+
+* differential loop, opened at the OTA's negative input
+xota vdd 0 elp inn_gate op on cmc_gate vbn vbp vcn vcp ota
+vdm inn_gate eln dc 0 ac {dm_ac}
+
+* output CM loop, opened at the sink gates, with a replica of their load
+xcmfb vdd 0 op on vcm cmc ph1 ph1b ph2 ph2b vbn cmfb
+vcmi cmc_gate cmc dc 0 ac {cm_ac}
+vsink sink 0 0.2
+xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
+xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
+
+* input CM loop, opened at its sensing gates
+xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp icmfb
+vicp elp_sense elp dc 0 ac {icm_ac}
+vicn eln_sense eln dc 0 ac {icm_ac}
+
+* Cf, Ci pair, cancellation pair and dummy, as in the cell
+xcf op eln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1 icm elp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xci2 icm eln sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcc1 cdrv elp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcc2 cdrv eln sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xcd on vcm sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xs1 eln op rst rstb vdd 0 switch_mid
+xs2 vcm elp rst rstb vdd 0 switch_mid
+
+* drives of half H: mass on vrefh, cancellation plates on vrefl
+rmass mass vrefh 50
+rcdrv cdrv vrefl 50
+xsens mass elp eln accel sensor
+
+* demodulator sampling capacitors on the outputs
+xsop op 0 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xson on 0 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+
+* DC levels of the floating nodes
+* The clocked circuit sets them each half: the reset ties the inputs to vcm and op to in-, and the
+* refresh holds vcm - vbn across the CMFB's sensing capacitors. Here 1 Gohm paths do it.
+rdcp icm elp 1g
+rdcn icm eln 1g
+rdcf op eln 1g
+bcmref cmref 0 v = (v(op) + v(on))/2 - v(vcm) + v(vbn)
+rdcc cmref cmc 1g

@@ -1,0 +1,27 @@
+Mekchop channel: sensitivity per +100 fF and power
+.param tone=0 ftone=20k tdelay=0
+.include rig.spice
+
+* 0 for 60 us after a 10 us start, then +100 fF
+vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
+
+.save v(outp) v(outn) v(xfix.sup) v(xfix.rh) v(xfix.rl) v(xfix.cm) i(v.xfix.vsup) i(v.xfix.vrh) i(v.xfix.vrl) i(v.xfix.vcm0)
+.tran 10n 130u
+
+.control
+run
+let vdiff = v(outp) - v(outn)
+meas tran zero avg vdiff from=50u to=70u
+meas tran full avg vdiff from=110u to=130u
+let sens = (full - zero)*1000
+echo "sens_mv = $&sens"
+
+* supply and references over whole periods, from each source's own terminal
+let psup = v(xfix.sup)*i(v.xfix.vsup)
+let prefs = v(xfix.rh)*i(v.xfix.vrh) + v(xfix.rl)*i(v.xfix.vrl) + v(xfix.cm)*i(v.xfix.vcm0)
+meas tran supply avg psup from=50u to=70u
+meas tran refs avg prefs from=50u to=70u
+let power = -(supply + refs)*1000
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,28 @@
+Mekchop channel: sensitivity at the row's supply and temperature against 1.8 V, 27 C
+.param tone=0 ftone=20k tdelay=0
+.include rig.spice
+
+vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
+
+.save v(outp) v(outn)
+.tran 10n 130u
+
+.control
+run
+let vdiff = v(outp) - v(outn)
+meas tran zero avg vdiff from=50u to=70u
+meas tran full avg vdiff from=110u to=130u
+let corner_sens = full - zero
+
+alterparam vdd=1.8
+reset
+option temp=27
+run
+let vdiff = v(outp) - v(outn)
+meas tran zero_nominal avg vdiff from=50u to=70u
+meas tran full_nominal avg vdiff from=110u to=130u
+let nominal_sens = full_nominal - zero_nominal
+let drift = 100*(corner_sens - nominal_sens)/nominal_sens
+echo "drift_pct = $&drift"
+.endc
+.end

@@ -1,0 +1,34 @@
+Mekchop channel: nine-level dC staircase over +-360 fF
+.param tone=0 ftone=20k tdelay=0
+.include rig.spice
+
+* -360 fF from the start, then 90 fF steps every 50 us
+vaccel accel 0 pwl(0 -0.36 60u -0.36 60.2u -0.27 110u -0.27 110.2u -0.18 160u -0.18 160.2u -0.09
++ 210u -0.09 210.2u 0 260u 0 260.2u 0.09 310u 0.09 310.2u 0.18 360u 0.18 360.2u 0.27 410u 0.27 410.2u 0.36)
+
+.save v(outp) v(outn) v(accel)
+.tran 10n 460u
+
+.control
+run
+let vdiff = v(outp) - v(outn)
+meas tran lin_in1 avg v(accel) from=50u to=60u
+meas tran lin_out1 avg vdiff from=50u to=60u
+meas tran lin_in2 avg v(accel) from=100u to=110u
+meas tran lin_out2 avg vdiff from=100u to=110u
+meas tran lin_in3 avg v(accel) from=150u to=160u
+meas tran lin_out3 avg vdiff from=150u to=160u
+meas tran lin_in4 avg v(accel) from=200u to=210u
+meas tran lin_out4 avg vdiff from=200u to=210u
+meas tran lin_in5 avg v(accel) from=250u to=260u
+meas tran lin_out5 avg vdiff from=250u to=260u
+meas tran lin_in6 avg v(accel) from=300u to=310u
+meas tran lin_out6 avg vdiff from=300u to=310u
+meas tran lin_in7 avg v(accel) from=350u to=360u
+meas tran lin_out7 avg vdiff from=350u to=360u
+meas tran lin_in8 avg v(accel) from=400u to=410u
+meas tran lin_out8 avg vdiff from=400u to=410u
+meas tran lin_in9 avg v(accel) from=450u to=460u
+meas tran lin_out9 avg vdiff from=450u to=460u
+.endc
+.end
