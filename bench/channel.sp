@@ -1,6 +1,9 @@
 Mekchop channel: sensitivity per +100 fF and power
 .param tone=0 ftone=20k tdelay=0
 .include rig.spice
+* Trapezoidal integration with a 0.1 fC charge tolerance and trtol=10 ran 2.4 times faster than
+* gear at default tolerances, within 0.1 mV of offset and 0.03 % of sensitivity of a reltol=1e-4 run.
+.option method=trap chgtol=1e-13 trtol=10
 
 * 0 for 60 us after a 10 us start, then +100 fF
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)

@@ -12,4 +12,3 @@ xadc outp outn track trackb 0 vdd hub_adc
 
 * The filter starts at vcm, since its power-up state is no row.
 .ic v(outp)={vcm} v(outn)={vcm} v(xdut.v1)={vcm} v(xdut.v2)={vcm}
-.option method=gear

@@ -1,56 +1,106 @@
-sampling switch on-resistance and off-leakage
+Mekchop switch table: on-resistance over 0.54 to 1.26 V and off-leakage
 .include ../netlist/demod.spice
+.include ../netlist/switch.spice
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 
-* closed switch, 1 mV across
+* gates
 von_gate on_source 0 {vdd}
 ron_gate on_source on 50
 vonb_gate onb_source 0 0
 ronb_gate onb_source onb 50
-vclosed_a closed_a_source 0 0.9
-rclosed_a closed_a_source closed_a 100
-vdelta closed_a_source closed_b_source 1m
-rclosed_b closed_b_source closed_b 100
-xclosed closed_a closed_b on onb vdd 0 demod_switch
-
-* open switch
 voff_gate off_source 0 0
 roff_gate off_source off 50
 voffb_gate offb_source 0 {vdd}
 roffb_gate offb_source offb 50
-vopen_a open_a_source 0 0.9
-ropen_a open_a_source open_a 100
-vopen_b open_b_source 0 0.9
-ropen_b open_b_source open_b 100
-xopen open_a open_b off offb vdd 0 demod_switch
+
+* closed switches, 1 mV across each
+vclosed closed 0 0.9
+* open switches, both sides swept
+vopen_a open_a 0 0.9
+vopen_b open_b 0 0.9
+
+* sample
+rclosed_sample closed closed_a_sample 100
+vdelta_sample closed delta_sample 1m
+rdelta_sample delta_sample closed_b_sample 100
+xclosed_sample closed_a_sample closed_b_sample on onb vdd 0 demod_switch
+vopen_a_sample open_a open_a_sample 0
+vopen_b_sample open_b open_b_sample 0
+xopen_sample open_a_sample open_b_sample off offb vdd 0 demod_switch
+
+* reset
+rclosed_reset closed closed_a_reset 100
+vdelta_reset closed delta_reset 1m
+rdelta_reset delta_reset closed_b_reset 100
+xclosed_reset closed_a_reset closed_b_reset on onb vdd 0 switch_mid
+vopen_a_reset open_a open_a_reset 0
+vopen_b_reset open_b open_b_reset 0
+xopen_reset open_a_reset open_b_reset off offb vdd 0 switch_mid
+
+* cmfb
+rclosed_cmfb closed closed_a_cmfb 100
+vdelta_cmfb closed delta_cmfb 1m
+rdelta_cmfb delta_cmfb closed_b_cmfb 100
+xclosed_cmfb closed_a_cmfb closed_b_cmfb on onb vdd 0 switch_small
+vopen_a_cmfb open_a open_a_cmfb 0
+vopen_b_cmfb open_b open_b_cmfb 0
+xopen_cmfb open_a_cmfb open_b_cmfb off offb vdd 0 switch_small
 
 * Keep gmin well below the leakage being measured, it would add 1 pA at 0.9 V.
 .option gmin=1e-15
 
 .control
 * 20 mV steps, so the worst point between the table's levels is caught
-dc vclosed_a 0.54 1.2601 0.02
-let ron_kohm = (v(closed_a) - v(closed_b))/i(vdelta)/(-1000)
-let ron_540mv_kohm = ron_kohm[0]
-let ron_720mv_kohm = ron_kohm[9]
-let ron_900mv_kohm = ron_kohm[18]
-let ron_1080mv_kohm = ron_kohm[27]
-let ron_1260mv_kohm = ron_kohm[36]
-let ron_max_kohm = vecmax(ron_kohm)
-echo "ron_540mv_kohm = $&ron_540mv_kohm"
-echo "ron_720mv_kohm = $&ron_720mv_kohm"
-echo "ron_900mv_kohm = $&ron_900mv_kohm"
-echo "ron_1080mv_kohm = $&ron_1080mv_kohm"
-echo "ron_1260mv_kohm = $&ron_1260mv_kohm"
-echo "ron_max_kohm = $&ron_max_kohm"
+dc vclosed 0.54 1.2601 0.02
+let ron_sample = (v(closed_a_sample) - v(closed_b_sample))/i(vdelta_sample)/(-1000)
+let ron_sample_540mv_kohm = ron_sample[0]
+echo "ron_sample_540mv_kohm = $&ron_sample_540mv_kohm"
+let ron_sample_720mv_kohm = ron_sample[9]
+echo "ron_sample_720mv_kohm = $&ron_sample_720mv_kohm"
+let ron_sample_900mv_kohm = ron_sample[18]
+echo "ron_sample_900mv_kohm = $&ron_sample_900mv_kohm"
+let ron_sample_1080mv_kohm = ron_sample[27]
+echo "ron_sample_1080mv_kohm = $&ron_sample_1080mv_kohm"
+let ron_sample_1260mv_kohm = ron_sample[36]
+echo "ron_sample_1260mv_kohm = $&ron_sample_1260mv_kohm"
+let ron_sample_max_kohm = vecmax(ron_sample)
+echo "ron_sample_max_kohm = $&ron_sample_max_kohm"
+let ron_reset = (v(closed_a_reset) - v(closed_b_reset))/i(vdelta_reset)/(-1000)
+let ron_reset_540mv_kohm = ron_reset[0]
+echo "ron_reset_540mv_kohm = $&ron_reset_540mv_kohm"
+let ron_reset_720mv_kohm = ron_reset[9]
+echo "ron_reset_720mv_kohm = $&ron_reset_720mv_kohm"
+let ron_reset_900mv_kohm = ron_reset[18]
+echo "ron_reset_900mv_kohm = $&ron_reset_900mv_kohm"
+let ron_reset_1080mv_kohm = ron_reset[27]
+echo "ron_reset_1080mv_kohm = $&ron_reset_1080mv_kohm"
+let ron_reset_1260mv_kohm = ron_reset[36]
+echo "ron_reset_1260mv_kohm = $&ron_reset_1260mv_kohm"
+let ron_reset_max_kohm = vecmax(ron_reset)
+echo "ron_reset_max_kohm = $&ron_reset_max_kohm"
+let ron_cmfb = (v(closed_a_cmfb) - v(closed_b_cmfb))/i(vdelta_cmfb)/(-1000)
+let ron_cmfb_540mv_kohm = ron_cmfb[0]
+echo "ron_cmfb_540mv_kohm = $&ron_cmfb_540mv_kohm"
+let ron_cmfb_720mv_kohm = ron_cmfb[9]
+echo "ron_cmfb_720mv_kohm = $&ron_cmfb_720mv_kohm"
+let ron_cmfb_900mv_kohm = ron_cmfb[18]
+echo "ron_cmfb_900mv_kohm = $&ron_cmfb_900mv_kohm"
+let ron_cmfb_1080mv_kohm = ron_cmfb[27]
+echo "ron_cmfb_1080mv_kohm = $&ron_cmfb_1080mv_kohm"
+let ron_cmfb_1260mv_kohm = ron_cmfb[36]
+echo "ron_cmfb_1260mv_kohm = $&ron_cmfb_1260mv_kohm"
+let ron_cmfb_max_kohm = vecmax(ron_cmfb)
+echo "ron_cmfb_max_kohm = $&ron_cmfb_max_kohm"
 
 * every pair of levels on the two sides
 dc vopen_a 0.54 1.2601 0.18 vopen_b 0.54 1.2601 0.18
-let leak_a_pa = vecmax(abs(i(vopen_a)))*1e12
-let leak_b_pa = vecmax(abs(i(vopen_b)))*1e12
-let ileak_pa = max(leak_a_pa, leak_b_pa)
-echo "ileak_pa = $&ileak_pa"
+let leak_sample = max(vecmax(abs(i(vopen_a_sample))), vecmax(abs(i(vopen_b_sample))))*1e12
+echo "ileak_sample_pa = $&leak_sample"
+let leak_reset = max(vecmax(abs(i(vopen_a_reset))), vecmax(abs(i(vopen_b_reset))))*1e12
+echo "ileak_reset_pa = $&leak_reset"
+let leak_cmfb = max(vecmax(abs(i(vopen_a_cmfb))), vecmax(abs(i(vopen_b_cmfb))))*1e12
+echo "ileak_cmfb_pa = $&leak_cmfb"
 .endc
 .end

@@ -15,10 +15,10 @@ xci2 icm eln sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * cancellation pair, driven against the proof mass
 xcc1 cdrv elp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, matches the sensor's rest capacitance
 xcc2 cdrv eln sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xn1 cdrv exc vrefl vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.48 as=4.35 pd=27.5 ps=34.4 $ 10 pF settles in a few ns
-xp1 cdrv excb vrefl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=23.2
-xn2 cdrv excb vrefh vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=23.2
-xp2 cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.96 as=7.83 pd=55 ps=62
+* The drive is the proof-mass driver's twin, gated by exc one inverter after the mass's gate.
+* excb drives nothing here, since the same gate swing cannot turn on a device on the other side.
+xn1 cdrv exc vrefl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt because its source sits at vrefl, 100 ohm at ss, 1.62 V, -40 C
+xp1 cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 ohm, matches the mass driver
 
 * reset: Cf shorted, in+ to vcm
 xs1 eln op rst rstb vdd vss switch_mid

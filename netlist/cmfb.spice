@@ -1,21 +1,36 @@
-* switched-capacitor CMFB to vcm
+* switched-capacitor CMFB to vcm, double-sampled
+* On outputs where op is pinned by Cf, every output CM error lands on on alone and so in the
+* differential signal. Two refresh sets that swap each half keep that error the same in
+* both halves, where the demodulator cancels it.
 .subckt cmfb vdd vss op on vcm cmc ph1 ph1b ph2 ph2b vbn
 
 * sensing capacitors
-xcc1 op cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, divides 0.5 onto the sink gates
+xcc1 op cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, divides about 0.5 onto the sink gates
 xcc2 on cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* refresh capacitors, vcm - vbn in ph2, across the sensing pair in ph1
-xcs1 tp1 bt1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, settles the CM in about ten refreshes
-xcs2 tp2 bt2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xs1 op tp1 ph1 ph1b vdd vss switch_small
-xs2 on tp2 ph1 ph1b vdd vss switch_small
-xs3 cmc bt1 ph1 ph1b vdd vss switch_small
-xs4 cmc bt2 ph1 ph1b vdd vss switch_small
-xs5 vcm tp1 ph2 ph2b vdd vss switch_small
-xs6 vcm tp2 ph2 ph2b vdd vss switch_small
-xs7 vbn bt1 ph2 ph2b vdd vss switch_small
-xs8 vbn bt2 ph2 ph2b vdd vss switch_small
+* refresh set A: across the sensing pair in ph1, vcm - vbn in ph2
+xcsa1 topa1 bota1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, a third of the error each refresh
+xcsa2 topa2 bota2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsa1 op topa1 ph1 ph1b vdd vss switch_small
+xsa2 on topa2 ph1 ph1b vdd vss switch_small
+xsa3 cmc bota1 ph1 ph1b vdd vss switch_small
+xsa4 cmc bota2 ph1 ph1b vdd vss switch_small
+xsa5 vcm topa1 ph2 ph2b vdd vss switch_small
+xsa6 vcm topa2 ph2 ph2b vdd vss switch_small
+xsa7 vbn bota1 ph2 ph2b vdd vss switch_small
+xsa8 vbn bota2 ph2 ph2b vdd vss switch_small
+
+* refresh set B: the same with the phases swapped
+xcsb1 topb1 botb1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcsb2 topb2 botb2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsb1 op topb1 ph2 ph2b vdd vss switch_small
+xsb2 on topb2 ph2 ph2b vdd vss switch_small
+xsb3 cmc botb1 ph2 ph2b vdd vss switch_small
+xsb4 cmc botb2 ph2 ph2b vdd vss switch_small
+xsb5 vcm topb1 ph1 ph1b vdd vss switch_small
+xsb6 vcm topb2 ph1 ph1b vdd vss switch_small
+xsb7 vbn botb1 ph1 ph1b vdd vss switch_small
+xsb8 vbn botb2 ph1 ph1b vdd vss switch_small
 
 * wire estimate
 cw1 cmc vss 10f
