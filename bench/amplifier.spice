@@ -37,7 +37,7 @@ xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9
 xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
 
 * input CM loop, opened at its sensing gates
-xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp icmfb
+xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp vcp icmfb
 vicp elp_sense elp dc 0 ac {icm_ac}
 vicn eln_sense eln dc 0 ac {icm_ac}
 

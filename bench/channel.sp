@@ -1,9 +1,9 @@
 Mekchop channel: sensitivity per +100 fF and power
 .param tone=0 ftone=20k tdelay=0
 .include rig.spice
-* Trapezoidal integration with a 0.1 fC charge tolerance and trtol=10 ran 2.4 times faster than
-* gear at default tolerances, within 0.1 mV of offset and 0.03 % of sensitivity of a reltol=1e-4 run.
-.option method=trap chgtol=1e-13 trtol=10
+* Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
+* 0.06 % of sensitivity of a gear run at reltol=1e-4. Looser settings (trtol=10) moved it by 2.5 %.
+.option method=trap
 
 * 0 for 60 us after a 10 us start, then +100 fF
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
@@ -18,6 +18,7 @@ meas tran zero avg vdiff from=50u to=70u
 meas tran full avg vdiff from=110u to=130u
 let sens = (full - zero)*1000
 echo "sens_mv = $&sens"
+wrdata channel.txt vdiff
 
 * supply and references over whole periods, from each source's own terminal
 let psup = v(xfix.sup)*i(v.xfix.vsup)

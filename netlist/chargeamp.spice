@@ -3,7 +3,7 @@
 
 xota vdd vss elp eln op on cmc vbn vbp vcn vcp ota
 xcmfb vdd vss op on vcm cmc ph1 ph1b ph2 ph2b vbn cmfb
-xicm vdd vss elp eln vcm icm rst rstb vbn vbp icmfb
+xicm vdd vss elp eln vcm icm rst rstb vbn vbp vcp icmfb
 
 * feedback capacitor
 xcf op eln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF sets 200 mV per 100 fF

@@ -3,8 +3,8 @@
 * the switch is open. Native NMOS halves were dropped because they leak nA when off at ff, 85 C.
 
 .subckt switch_mid a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the low end, input resets below 2 kohm
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries mid-rail and up, 1.7 kohm worst near 0.85 V at ss, 1.62 V, -40 C
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the low end
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mid-rail and up, 0.8 kohm worst at ss, 1.62 V, -40 C: the reset must settle 20 time constants, since its residue follows the excitation
 .ends
 
 .subckt switch_small a b on onb vdd vss

@@ -1,0 +1,42 @@
+# Mekchop datasheet
+
+Mekchop reads a differential MEMS capacitive accelerometer and gives a differential voltage of
+200 mV per 100 fF of electrode imbalance (4·dC·Vp/Cf with Vp = 0.5 V and Cf = 1 pF) to the
+hub's ADC. It runs from one 1.8 V supply and a 2 MHz clock, and takes its excitation levels from
+two reference pins, never from the supply.
+
+## Pins
+
+| pin | direction | level | notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply, shared with nothing else on the die but the hub's decoupling |
+| clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | every phase is timed from its edges |
+| vrefh, vrefl | input | 1.15 V and 0.65 V | excitation levels; Vp = vrefh - vrefl sets the gain |
+| vcm | input | 0.9 V | input and output common mode |
+| mass | output | vrefl to vrefh, 500 kHz | proof-mass drive, settles within 100 ns into 11.5 pF |
+| elp, eln | input | vcm | sensor electrodes; C1 = C0 + dC on elp gives a positive output |
+| outp, outn | output | vcm +- 0.36 V at +-360 fF | RC output, pole near 20 kHz with the ADC's 2 pF a side |
+
+## Operating figures
+
+Figures of the schematic from the CI run named in the README, over the specification's
+corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C,
+res and cap low).
+
+DATASHEET_TABLE
+
+## Using it
+
+The sensor's rest capacitance should be close to 5 pF a side, because the cancellation pair
+removes that much baseline charge. A difference e between the two leaves a common-mode charge
+that the input loop absorbs on its 2 pF Ci pair; the gain does not depend on it, but each pF of
+e moves the icm node by about 0.25 V, so e should stay within about +-1 pF.
+
+The output is a passive filter with a source resistance of about 1.4 Mohm, so it must drive a
+capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler
+that tracks for less than a few microseconds will not settle to the filter's output at
+ss, -40 C.
+
+Gain trim (a programmable Cf) and a DAC that balances the sensor are later work. Until then the
+sensitivity follows the MIM capacitor's process corner (Cf is 11.7 % high at the high cap corner
+and 11.7 % low at the low one), which is the largest part of the +-15 % window.
