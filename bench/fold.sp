@@ -1,5 +1,5 @@
 Mekchop channel at dC = 0 with a 20 mV, 510 kHz supply tone, folded to 10 kHz
-.param tone=20m ftone=510k tdelay=10u
+.param start_out=0 tone=20m ftone=510k tdelay=10u
 .include rig.spice
 * A 60 dB tone rejection is a 20 uV line, below what the channel benches' tolerances resolve
 * (they read 48.7 dB where gear at reltol=1e-4 and a trapezoidal run at chgtol=1e-15 both read 69.6).

@@ -1,5 +1,5 @@
 * channel under test with its bench sources, sensor and hub ADC
-* The including deck sets tone, ftone and tdelay, and drives accel (dC in pF).
+* The including deck sets tone, ftone, tdelay and start_out, and drives accel (dC in pF).
 .include ../netlist/mekchop.spice
 .include fixture.spice
 .include sensor.spice
@@ -10,5 +10,6 @@ xdut vdd 0 clk vrefh vrefl vcm mass elp eln outp outn mekchop
 xsens mass elp eln accel sensor
 xadc outp outn track trackb 0 vdd hub_adc
 
-* The filter starts at vcm, since its power-up state is no row.
-.ic v(outp)={vcm} v(outn)={vcm} v(xdut.v1)={vcm} v(xdut.v2)={vcm}
+* The filter starts near the first level that the deck expects (start_out, differential), since
+* its power-up state is no row and it settles through about 1.4 Mohm.
+.ic v(outp)={vcm+start_out/2} v(outn)={vcm-start_out/2} v(xdut.v1)={vcm+start_out/2} v(xdut.v2)={vcm-start_out/2}

@@ -1,6 +1,6 @@
 Mekchop channel at dC = 0: offset, then a 20 mV, 20 kHz supply tone
 * The tone starts at 40 us, one period of lead-in, then five periods are measured.
-.param tone=20m ftone=20k tdelay=40u
+.param start_out=0 tone=20m ftone=20k tdelay=40u
 .include rig.spice
 * A 60 dB tone rejection is a 20 uV line, below what the channel benches' tolerances resolve
 * (they read 48.7 dB where gear at reltol=1e-4 and a trapezoidal run at chgtol=1e-15 both read 69.6).
