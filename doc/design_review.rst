@@ -6,7 +6,9 @@ only the specification and the plan. Each finding below names the case that brok
 plan, the fix the plan now carries, and the run in this project that shows the fix on
 transistors. Figures are from the schematic (no block is drawn yet). "CI run" is the
 whole ``signoff run signoff/mekchop.toml`` of the README's test command, and its figures
-are those listed in the README's table.
+are those of the README's table. The block benches (settling, switches, phasegen_timing)
+are no row's, so CI does not run them: their figures come from
+``signoff sim signoff/mekchop.toml BENCH --corner C`` on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -22,49 +24,58 @@ are those listed in the README's table.
        1.65 % of full scale of nonlinearity on a nine-level staircase at tt.
      - serious
      - Input common-mode loop (icmfb) driving a matched Ci pair holds both inputs at vcm.
-     - Linearity bench (nine levels over +-360 fF) at tt, ss_cold and ff_hot in the CI run:
-       met, see nonlinearity in the README. Channel runs at +-360 fF: the settling bench
-       prints the full-scale swing of op - on at tt, ss_cold and ff_hot.
+     - Linearity bench (nine levels over +-360 fF) in the CI run: LIN_RANGE % at tt,
+       ss_cold and ff_hot, met. A staircase whose first level had no step before it read
+       0.35 to 0.58 % from the filter's lag alone (doc/notes/linearity-lead-in.md). The
+       settling bench at +360 fF settles op and on at all three corners.
    * - 2
      - The baseline e = C0 - Cc moved the gain by about 5 % at the cap corners, so the
        model agreement failed.
      - serious
      - The input loop removes the e term; the model is to take Cf and residues from block runs.
-     - Channel sensitivity against 4 dC Vp / Cf in the CI run: 197.9 mV at tt against 200,
-       176.2 mV at ss_cold against 179.0 (Cf 11.7 % high) and 222.7 mV at ff_hot against
-       226.5 (Cf 11.7 % low). The model bench is not built yet (signoff/pending).
+     - Channel sensitivity in the CI run against 4 dC Vp / Cf with the kit's Cf at each
+       corner: 197.7 mV against 200.0 at tt, 175.7 against 177.9 at ss_cold (Cf 1.124 pF)
+       and 223.0 against 226.7 at ff_hot (Cf 0.882 pF), so 1.1 to 1.6 % low. The model
+       bench is not built yet (signoff/pending).
    * - 3
      - An unsettled reset left a residue that followed the excitation: about 10 mV of
        offset and -31 dB of supply rejection at ff_hot.
      - serious
      - Reset timed from the clock (first clock-high interval), 10 time constants, icm reset too.
-     - Settling bench: the input difference moves by at most 10.4 uV in the reset's last
-       22 ns (7.0 uV at tt, 5.3 uV at ss_cold). Supply bench in the CI run: see offset and
-       supply rejection in the README. Drift bench in the CI run: met, worst -0.41 %.
+     - Settling bench: the input difference moves by at most 5.6 uV in the reset's last
+       22 ns (4.8 uV at tt, 0.5 uV at ss_cold). Supply bench in the CI run: offset -2.9 to
+       3.5 mV (mean and 3 sigma of 30 samples), tone rejection 61.9 dB at worst (ff_hot)
+       and 63.1 dB on the worst mismatch sample. It first read 49.3 dB at ss_cold from a
+       cap-corner residue of the input CM loop (doc/notes/supply-rejection-ss-cold.md).
+       Drift bench in the CI run: worst -0.42 %.
    * - 4
      - Mid-rail switches were below threshold at ss, 1.62 V, -40 C: a 1.8 V gate of
        W/L = 20 was about 0.5 Mohm, and sensitivity fell to about 115 mV.
      - serious
      - Switch table with devices chosen for that corner.
-     - Switches bench: on-resistance at ss_cold at most 1.56 kohm (input reset) and
-       3.41 kohm (sampler, CMFB); off-leakage at ff_hot at most 2.7 pA. At ff with 1.62 V
-       and 85 C the leakage is 48.7 and 96.7 pA against 10 pA, listed in signoff/pending.
-       Channel at ss_cold and drift at 1.62 V, -40 C in the CI run: met.
+     - Switches bench: on-resistance at ss_cold at most 0.77 kohm (input reset) and
+       3.41 kohm (sampler, CMFB); off-leakage at ff_hot at most 5.3 pA. At ff with 1.62 V
+       and 85 C the leakage is 48.7 and 192.5 pA against 10 pA, listed in signoff/pending.
+       Native NMOS halves leaked nA at ff_hot and were dropped
+       (doc/notes/demod-switch-leakage.md). Channel at ss_cold and drift at 1.62 V, -40 C
+       in the CI run: met.
    * - 5
      - The negative output settled only through the CMFB, and the output loads were
        unequal: a 1.7 % gain error with a 200 ns CM loop.
      - serious
      - Dummy capacitor on on, CM loop tau 70 ns or less, 60 degrees of CM margin.
-     - Settling bench at +360 fF: op and on move by at most 0.5 uV and 3 uV in the last
-       70 ns of the window. Loop bench: CM loop phase margin over 104 degrees at a
-       crossover of 23 to 31 MHz. Beyond the finding, a single-set CMFB left a CM error that
+     - Settling bench at +360 fF: op and on move by at most 0.8 uV and 2 uV in the last
+       70 ns of the window. Loop bench in the CI run: CM loop phase margin 104.4 to 106.5
+       degrees at a crossover of 23 to 31 MHz. Beyond the finding, a single-set CMFB left a CM error that
        followed the excitation (13 mV of offset); the CMFB is double-sampled (doc/notes).
    * - 6
      - CI did not fit in 30 minutes at the plan's rate.
      - serious
      - Per-bench channel time, a rate target of 100 us in 30 s, filter nodes from .ic.
-     - First channel run: 86 s per 100 us, then 28 s after the fixes in doc/notes. The
-       CI time on 8 cores is in the README.
+     - First channel run: 86 s per 100 us. After a leaner phase generator and trapezoidal
+       integration, 36 s per 100 us, still 20 % over (doc/notes/simulation-rate.md). The
+       whole CI run took 31.8 min on 8 cores, about the 30 minutes aimed at; the README
+       names the runs.
    * - 7
      - start_us came out negative on a working bias.
      - serious
@@ -75,14 +86,15 @@ are those listed in the README's table.
      - Phase timing from vbn spread 3.3 times over the corners.
      - minor
      - Phases from the 2 MHz clock; the two delays are poly-and-MIM RC stages.
-     - Phasegen timing bench: reset 243.0 to 246.6 ns at 50 % duty, gap 3.3 to 7.0 ns,
-       drive skew 0.4 to 1.8 ns, sampler open 1.5 to 3.0 ns after the edge, at tt,
-       ss_cold and ff_hot. The reset starts 3 to 7 ns after the clock edge, so at 45 %
-       duty it is that much below 225 ns; the reset still settles (settling bench).
+     - Phasegen timing bench at tt, ss_cold and ff_hot: reset 243.0 to 246.5 ns at 50 %
+       duty, gap 3.5 to 7.3 ns, drive skew 0.4 to 1.8 ns, sampler open 1.5 to 3.0 ns after
+       the clock edge and 3.0 to 5.9 ns before the reset. The reset starts after the
+       sampler opens, so at 45 % duty it lasts 218.0 to 221.4 ns against 225 ns, listed
+       in signoff/pending; the settling bench shows it settled at 50 % duty.
    * - 9
      - Full scale at the cap-low corner needs +-0.41 V per output.
      - minor
      - The headroom budget covers +-0.41 V.
      - Settling bench at ff_hot: op - on swings 1.62 V between halves at +360 fF, that is
        +-0.41 V per output, and settles. The crossing at ss transistors, cap low and 1.62 V
-       is not run yet (signoff/pending).
+       is in ``make crossings``, which has not been run yet (signoff/pending).

@@ -13,7 +13,7 @@ two reference pins, never from the supply.
 | clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | every phase is timed from its edges |
 | vrefh, vrefl | input | 1.15 V and 0.65 V | excitation levels; Vp = vrefh - vrefl sets the gain |
 | vcm | input | 0.9 V | input and output common mode |
-| mass | output | vrefl to vrefh, 500 kHz | proof-mass drive, settles within 100 ns into 11.5 pF |
+| mass | output | vrefl to vrefh, 500 kHz | proof-mass drive for about 11.5 pF of sensor and pad |
 | elp, eln | input | vcm | sensor electrodes; C1 = C0 + dC on elp gives a positive output |
 | outp, outn | output | vcm +- 0.36 V at +-360 fF | RC output, pole near 20 kHz with the ADC's 2 pF a side |
 
@@ -23,7 +23,22 @@ Figures of the schematic from the CI run named in the README, over the specifica
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C,
 res and cap low).
 
-DATASHEET_TABLE
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sensitivity per +100 fF (mV) | 170 to 230 | 197.7 | 175.7 | 223.0 |
+| sensitivity change over supply and temperature (%) | +-2 | -0.11 to 0.28 | -0.42 to 0.06 | -0.23 to 0.19 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -2.86 to 3.54 | | |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 73.6 | 78.7 | 61.9 |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | LIN_TT | LIN_SS | LIN_FF |
+| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.53 |
+| power from supply and references (mW) | 1.6 max | 0.644 | 0.446 | 0.929 |
+| full-scale output swing of op - on at +360 fF, between halves (V) | | 1.43 | 1.27 | 1.62 |
+| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 16.8 | 16.6 | 16.3 |
+
+Power at ss_cold and ff_hot is printed by the channel bench but only the tt figure is a row.
+The swing is from the settling bench (signoff sim), the rest from the CI run. The noise is an
+estimate: ngspice has no periodic noise analysis, so each phase gets a .noise from 200 kHz up
+and the post-processor folds the sampled parts (scripts/noise.tcl).
 
 ## Using it
 
