@@ -2,13 +2,14 @@ Mekchop channel: sensitivity at the row's supply and temperature against 1.8 V, 
 .param start_out=0 tone=0 ftone=20k tdelay=0
 .include rig.spice
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
-* 0.06 % of sensitivity of a gear run at reltol=1e-4. Looser settings (trtol=10) moved it by 2.5 %.
+* 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
+* (trtol=10) moved it by 2.5 %. The 50 ns maximum step keeps that agreement and runs 20 % faster.
 .option method=trap
 
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
 
 .save v(outp) v(outn)
-.tran 10n 130u
+.tran 50n 130u
 
 .control
 run

@@ -2,7 +2,8 @@ Mekchop channel: nine-level dC staircase over +-360 fF
 .param start_out=-0.9 tone=0 ftone=20k tdelay=0
 .include rig.spice
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
-* 0.06 % of sensitivity of a gear run at reltol=1e-4. Looser settings (trtol=10) moved it by 2.5 %.
+* 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
+* (trtol=10) moved it by 2.5 %. The 50 ns maximum step keeps that agreement and runs 20 % faster.
 .option method=trap
 
 * nine levels over +-360 fF, 50 us each, after 60 us at -450 fF
@@ -14,7 +15,7 @@ vaccel accel 0 pwl(0 -0.45 60u -0.45 60.2u -0.36 110u -0.36 110.2u -0.27 160u -0
 + 360.2u 0.18 410u 0.18 410.2u 0.27 460u 0.27 460.2u 0.36)
 
 .save v(outp) v(outn) v(accel)
-.tran 10n 510u
+.tran 50n 510u
 
 .control
 run
