@@ -20,6 +20,26 @@ The phase generator was redrawn with 84 MOSFETs, and the channel benches use tra
 | trap, chgtol = 1e-13 | 198.26 mV | 34.3 s |
 | trap, chgtol = 1e-13, trtol = 10 | 202.87 mV | 36 s (run alone) |
 
-The benches use trapezoidal integration at default tolerances: 36 s per 100 us, still 20 % over the plan's rate. The faster settings were rejected because they moved the sensitivity by 0.2 to 2.5 %, which the drift row (+-2 %) cannot afford. An earlier version of the circuit had agreed with the reference at trtol = 10, so the last setting looked safe until this comparison. The remaining way to the plan's rate is fewer devices, mainly in the phase generator and the CMFB switches.
+Trapezoidal integration at default tolerances gave 36 s per 100 us, still 20 % over the plan's rate. The faster tolerances were rejected because they moved the sensitivity by 0.2 to 2.5 %, which the drift row (+-2 %) cannot afford. An earlier version of the circuit had agreed with the reference at trtol = 10, so the last setting looked safe until this comparison.
 
-The supply tone needs a tighter tolerance still (see the supply rejection note).
+## Maximum step
+
+ngspice takes the smaller of the print step and a fiftieth of the run as its maximum time step, so `.tran 10n 130u` capped every step at 10 ns, 50 steps per clock period even where nothing moves. Runs of the channel bench on commit 90dc8f2 (signoff sim, four at a time), against the gear reference at reltol = 1e-4:
+
+| corner | print step | sensitivity | time for 130 us |
+|---|---|---|---|
+| tt | gear reference | 197.82 mV | 3.0 min |
+| tt | 10 ns | 197.71 mV | 49.8 s |
+| tt | 25 ns | 197.68 mV | 41.8 s |
+| tt | 50 ns (used) | 197.68 mV | 40.3 s |
+| tt | 100 ns | 198.23 mV | 40.0 s |
+| tt | 200 ns | 198.07 mV | 50.0 s |
+| ss_cold | gear reference | 175.92 mV | 135.5 s |
+| ss_cold | 10 ns | 175.68 mV | 51.5 s |
+| ss_cold | 50 ns (used) | 176.01 mV | 44.6 s |
+| ff_hot | 10 ns | 222.95 mV | 56.3 s |
+| ff_hot | 50 ns (used) | 223.00 mV | 47.5 s |
+
+At 50 ns the sensitivity is as close to the reference as at 10 ns (within 0.14 %) at all three corners, so the channel, drift and linearity benches print every 50 ns. `.option sparse` changed neither the figure nor the time. Run alone, the channel bench at tt then took 37.2 s of one core for 130 us, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us, within the plan's rate.
+
+The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the supply tone needs the tighter tolerance (see the supply rejection note), and a 50 ns step moved mismatch samples' tone rejection by up to 4 dB there while gaining only 4 %.
