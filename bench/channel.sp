@@ -3,14 +3,15 @@ Mekchop channel: sensitivity per +100 fF and power
 .include rig.spice
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
 * 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
-* (trtol=10) moved it by 2.5 %. The 50 ns maximum step keeps that agreement and runs 20 % faster.
+* (trtol=10) moved it by 2.5 %. A 25 ns maximum step keeps that agreement and runs 15 % faster; at
+* 50 ns the nonlinearity read 0.16 % where 10 ns and 25 ns read 0.10 %.
 .option method=trap
 
 * 0 for 60 us after a 10 us start, then +100 fF
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
 
 .save v(outp) v(outn) v(xfix.sup) v(xfix.rh) v(xfix.rl) v(xfix.cm) i(v.xfix.vsup) i(v.xfix.vrh) i(v.xfix.vrl) i(v.xfix.vcm0)
-.tran 50n 130u
+.tran 25n 130u
 
 .control
 run

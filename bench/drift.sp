@@ -3,13 +3,14 @@ Mekchop channel: sensitivity at the row's supply and temperature against 1.8 V, 
 .include rig.spice
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
 * 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
-* (trtol=10) moved it by 2.5 %. The 50 ns maximum step keeps that agreement and runs 20 % faster.
+* (trtol=10) moved it by 2.5 %. A 25 ns maximum step keeps that agreement and runs 15 % faster; at
+* 50 ns the nonlinearity read 0.16 % where 10 ns and 25 ns read 0.10 %.
 .option method=trap
 
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
 
 .save v(outp) v(outn)
-.tran 50n 130u
+.tran 25n 130u
 
 .control
 run

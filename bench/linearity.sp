@@ -3,7 +3,8 @@ Mekchop channel: nine-level dC staircase over +-360 fF
 .include rig.spice
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
 * 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
-* (trtol=10) moved it by 2.5 %. The 50 ns maximum step keeps that agreement and runs 20 % faster.
+* (trtol=10) moved it by 2.5 %. A 25 ns maximum step keeps that agreement and runs 15 % faster; at
+* 50 ns the nonlinearity read 0.16 % where 10 ns and 25 ns read 0.10 %.
 .option method=trap
 
 * nine levels over +-360 fF, 50 us each, after 60 us at -450 fF
@@ -15,7 +16,7 @@ vaccel accel 0 pwl(0 -0.45 60u -0.45 60.2u -0.36 110u -0.36 110.2u -0.27 160u -0
 + 360.2u 0.18 410u 0.18 410.2u 0.27 460u 0.27 460.2u 0.36)
 
 .save v(outp) v(outn) v(accel)
-.tran 50n 510u
+.tran 25n 510u
 
 .control
 run

@@ -97,7 +97,7 @@ xadc outp outn track trackb 0 vdd hub_adc
 .option method=trap
 vaccel accel 0 pwl(0 0 70u 0 70.2u 0.1)
 .save v(outp) v(outn) v(xfix.sup) v(xfix.rh) v(xfix.rl) v(xfix.cm) i(v.xfix.vsup) i(v.xfix.vrh) i(v.xfix.vrl) i(v.xfix.vcm0)
-.tran 50n 130u
+.tran 25n 130u
 .control
 run
 let vdiff = v(outp) - v(outn)

@@ -30,16 +30,19 @@ ngspice takes the smaller of the print step and a fiftieth of the run as its max
 |---|---|---|---|
 | tt | gear reference | 197.82 mV | 3.0 min |
 | tt | 10 ns | 197.71 mV | 49.8 s |
-| tt | 25 ns | 197.68 mV | 41.8 s |
-| tt | 50 ns (used) | 197.68 mV | 40.3 s |
+| tt | 25 ns (used) | 197.68 mV | 41.8 s |
+| tt | 50 ns | 197.68 mV | 40.3 s |
 | tt | 100 ns | 198.23 mV | 40.0 s |
 | tt | 200 ns | 198.07 mV | 50.0 s |
 | ss_cold | gear reference | 175.92 mV | 135.5 s |
 | ss_cold | 10 ns | 175.68 mV | 51.5 s |
-| ss_cold | 50 ns (used) | 176.01 mV | 44.6 s |
+| ss_cold | 25 ns (used) | 175.69 mV | 51.2 s |
+| ss_cold | 50 ns | 176.01 mV | 44.6 s |
 | ff_hot | 10 ns | 222.95 mV | 56.3 s |
-| ff_hot | 50 ns (used) | 223.00 mV | 47.5 s |
+| ff_hot | 50 ns | 223.00 mV | 47.5 s |
 
-At 50 ns the sensitivity is as close to the reference as at 10 ns (within 0.14 %) at all three corners, so the channel, drift and linearity benches print every 50 ns. `.option sparse` changed neither the figure nor the time. Run alone, the channel bench at tt then took 37.2 s of one core for 130 us, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us, within the plan's rate.
+The sensitivity held at 50 ns, and the CI run of commit a6b8924 used it, but the nonlinearity did not: it read 0.162 % at tt and 0.159 % at ss_cold against 0.104 % and 0.106 % at 10 ns. The linearity bench at tt (signoff sim, three at a time) read 0.1194 % with the gear reference (472 s), 0.1040 % at 10 ns (171 s) and 0.1026 % at 25 ns (143 s). So the channel, drift and linearity benches print every 25 ns: within 0.14 % of the reference sensitivity and 0.02 points of its nonlinearity. `.option sparse` changed neither the figure nor the time.
 
-The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the supply tone needs the tighter tolerance (see the supply rejection note), and a 50 ns step moved mismatch samples' tone rejection by up to 4 dB there while gaining only 4 %.
+Run alone, the channel bench at tt took 37.2 s of one core for 130 us at 50 ns, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us. At 25 ns it is RATE25.
+
+The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the supply tone needs the tighter tolerance (see the supply rejection note), and a 50 ns step moved mismatch samples' tone rejection by up to 4 dB there while gaining only 4 %. Trapezoidal integration at reltol = 1e-4 ran 20 % faster than gear but read 1.4 to 4.1 dB more rejection on the worst tt mismatch sample and at ff_hot (66.97 against 62.91 dB, 63.70 against 62.33 dB), and at default reltol with chgtol = 1e-15 it read 27 to 47 dB, so gear stays.
