@@ -43,6 +43,6 @@ ngspice takes the smaller of the print step and a fiftieth of the run as its max
 
 The sensitivity held at 50 ns, and the CI run of commit a6b8924 used it, but the nonlinearity did not: it read 0.162 % at tt and 0.159 % at ss_cold against 0.104 % and 0.106 % at 10 ns. The linearity bench at tt (signoff sim, three at a time) read 0.1194 % with the gear reference (472 s), 0.1040 % at 10 ns (171 s) and 0.1026 % at 25 ns (143 s). So the channel, drift and linearity benches print every 25 ns: within 0.14 % of the reference sensitivity and 0.02 points of its nonlinearity. `.option sparse` changed neither the figure nor the time.
 
-Run alone, the channel bench at tt took 37.2 s of one core for 130 us at 50 ns, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us. At 25 ns it is RATE25.
+Run alone, the channel bench at tt took 37.2 s of one core for 130 us at 50 ns, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us. At 25 ns the same run took 36.5 s, 28.1 s per 100 us (commit e9dca1e), within the plan's rate of 30 s.
 
 The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the supply tone needs the tighter tolerance (see the supply rejection note), and a 50 ns step moved mismatch samples' tone rejection by up to 4 dB there while gaining only 4 %. Trapezoidal integration at reltol = 1e-4 ran 20 % faster than gear but read 1.4 to 4.1 dB more rejection on the worst tt mismatch sample and at ff_hot (66.97 against 62.91 dB, 63.70 against 62.33 dB), and at default reltol with chgtol = 1e-15 it read 27 to 47 dB, so gear stays.
