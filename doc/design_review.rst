@@ -5,8 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn, by reviewers 
 only the specification and the plan. Each finding below names the case that broke the
 plan, the fix the plan now carries, and the run in this project that shows the fix on
 transistors. Figures are from the schematic (no block is drawn yet). "CI run" is the
-whole ``signoff run signoff/mekchop.toml`` of the README's test command, and its figures
-are those of the README's table. The block benches (settling, switches, phasegen_timing)
+whole ``signoff run signoff/mekchop.toml`` of the README's test command on commit c3c5c87,
+and its figures are those of the README's table. The block benches (settling, switches, phasegen_timing)
 are no row's, so CI does not run them: their figures come from
 ``signoff sim signoff/mekchop.toml BENCH --corner C`` on the same netlists.
 
@@ -24,8 +24,8 @@ are no row's, so CI does not run them: their figures come from
        1.65 % of full scale of nonlinearity on a nine-level staircase at tt.
      - serious
      - Input common-mode loop (icmfb) driving a matched Ci pair holds both inputs at vcm.
-     - Linearity bench (nine levels over +-360 fF) in the CI run: LIN_RANGE % at tt,
-       ss_cold and ff_hot, met. A staircase whose first level had no step before it read
+     - Linearity bench (nine levels over +-360 fF) in the CI run: 0.103, 0.106 and
+       0.102 % at tt, ss_cold and ff_hot, met. A staircase whose first level had no step before it read
        0.35 to 0.58 % from the filter's lag alone (doc/notes/linearity-lead-in.md). The
        settling bench at +360 fF settles op and on at all three corners.
    * - 2
@@ -43,11 +43,12 @@ are no row's, so CI does not run them: their figures come from
      - serious
      - Reset timed from the clock (first clock-high interval), 10 time constants, icm reset too.
      - Settling bench: the input difference moves by at most 5.6 uV in the reset's last
-       22 ns (4.8 uV at tt, 0.5 uV at ss_cold). Supply bench in the CI run: offset -2.9 to
-       3.5 mV (mean and 3 sigma of 30 samples), tone rejection 61.9 dB at worst (ff_hot)
-       and 63.1 dB on the worst mismatch sample. It first read 49.3 dB at ss_cold from a
+       22 ns (4.8 uV at tt, 0.5 uV at ss_cold). Supply bench in the CI run: offset -1.8 to
+       1.9 mV (mean and 3 sigma of 30 samples, read once the output has settled; an earlier
+       window caught it still settling, doc/notes/offset-settling.md), tone rejection
+       62.3 dB at worst (ff_hot) and 62.9 dB on the worst mismatch sample. It first read 49.3 dB at ss_cold from a
        cap-corner residue of the input CM loop (doc/notes/supply-rejection-ss-cold.md).
-       Drift bench in the CI run: worst -0.42 %.
+       Drift bench in the CI run: worst -0.44 %.
    * - 4
      - Mid-rail switches were below threshold at ss, 1.62 V, -40 C: a 1.8 V gate of
        W/L = 20 was about 0.5 Mohm, and sensitivity fell to about 115 mV.
@@ -72,9 +73,10 @@ are no row's, so CI does not run them: their figures come from
      - CI did not fit in 30 minutes at the plan's rate.
      - serious
      - Per-bench channel time, a rate target of 100 us in 30 s, filter nodes from .ic.
-     - First channel run: 86 s per 100 us. After a leaner phase generator and trapezoidal
-       integration, 36 s per 100 us, still 20 % over (doc/notes/simulation-rate.md). The
-       whole CI run took 31.8 min on 8 cores, about the 30 minutes aimed at; the README
+     - First channel run: 86 s per 100 us. After a leaner phase generator, trapezoidal
+       integration and a 25 ns maximum step, 28.1 s per 100 us, met
+       (doc/notes/simulation-rate.md). The whole CI run took 30.7 min on 8 cores, 2 % over
+       the 30 minutes aimed at, 187 of its 220 CPU minutes in the supply bench; the README
        names the runs.
    * - 7
      - start_us came out negative on a working bias.
@@ -96,5 +98,8 @@ are no row's, so CI does not run them: their figures come from
      - minor
      - The headroom budget covers +-0.41 V.
      - Settling bench at ff_hot: op - on swings 1.62 V between halves at +360 fF, that is
-       +-0.41 V per output, and settles. The crossing at ss transistors, cap low and 1.62 V
-       is in ``make crossings``, which has not been run yet (signoff/pending).
+       +-0.41 V per output, and settles. ``make crossings`` (doc/crossings.txt, commit
+       c3c5c87): at ss, 1.62 V, -40 C with cap low the swing is 1620 mV and the
+       nonlinearity 0.115 %, met; at ff, 1.62 V, 85 C with cap low the high output leaves
+       88 mV on the PMOS cascode and the nonlinearity is 0.794 %, missed and listed in
+       signoff/pending (doc/notes/headroom-ff-low-supply.md).

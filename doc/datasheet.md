@@ -19,21 +19,29 @@ two reference pins, never from the supply.
 
 ## Operating figures
 
-Figures of the schematic from the CI run named in the README, over the specification's
+Figures of the schematic from the CI run of commit c3c5c87 (the README's results), over the specification's
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C,
 res and cap low).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | sensitivity per +100 fF (mV) | 170 to 230 | 197.7 | 175.7 | 223.0 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.11 to 0.28 | -0.42 to 0.06 | -0.23 to 0.19 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -2.86 to 3.54 | | |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 73.6 | 78.7 | 61.9 |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | LIN_TT | LIN_SS | LIN_FF |
+| sensitivity change over supply and temperature (%) | +-2 | -0.16 to 0.37 | -0.44 to 0.06 | -0.17 to 0.18 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -1.83 to 1.92 | | |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 74.6 | 78.5 | 62.3 |
+| the same, worst of 30 mismatch samples at tt (dB) | 60 min | 62.9 | | |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.103 | 0.106 | 0.102 |
 | input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.53 |
 | power from supply and references (mW) | 1.6 max | 0.644 | 0.446 | 0.929 |
 | full-scale output swing of op - on at +360 fF, between halves (V) | | 1.43 | 1.27 | 1.62 |
-| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 16.8 | 16.6 | 16.3 |
+| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 16.7 | 16.6 | 16.3 |
+
+At the crossings of `make crossings` (doc/crossings.txt, schematic) the nonlinearity is 0.072 to
+0.115 % except at ff, 1.62 V, 85 C with low passives, where it is 0.794 %, over the 0.5 % limit:
+there the positive output's top of +0.41 V leaves the OTA's PMOS cascode too little voltage, and
+the outer 90 fF steps at +-360 fF come out 5 % short. The same measure over levels two to
+eight of that run (+-270 fF) is 0.17 %, computed from its printed levels, not a bench of its own.
+The miss is listed as unmet in signoff/pending.
 
 Power at ss_cold and ff_hot is printed by the channel bench but only the tt figure is a row.
 The swing is from the settling bench (signoff sim), the rest from the CI run. The noise is an
