@@ -46,7 +46,9 @@ are no row's, so CI does not run them: their figures come from
        22 ns (4.8 uV at tt, 0.5 uV at ss_cold). Supply bench in the CI run: offset -1.8 to
        1.9 mV (mean and 3 sigma of 30 samples, read once the output has settled; an earlier
        window caught it still settling, doc/notes/offset-settling.md), tone rejection
-       62.3 dB at worst (ff_hot) and 62.9 dB on the worst mismatch sample. It first read 49.3 dB at ss_cold from a
+       62.3 dB at worst (ff_hot) and 62.9 dB on the worst mismatch sample. The same
+       30 samples at ff_hot (signoff sim, outside CI) read 59.06 dB at worst, listed in
+       signoff/pending. It first read 49.3 dB at ss_cold from a
        cap-corner residue of the input CM loop (doc/notes/supply-rejection-ss-cold.md).
        Drift bench in the CI run: worst -0.44 %.
    * - 4

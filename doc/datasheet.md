@@ -29,7 +29,7 @@ res and cap low).
 | sensitivity change over supply and temperature (%) | +-2 | -0.16 to 0.37 | -0.44 to 0.06 | -0.17 to 0.18 |
 | offset, mean and 3 sigma of 30 samples (mV) | +-15 | -1.83 to 1.92 | | |
 | 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 74.6 | 78.5 | 62.3 |
-| the same, worst of 30 mismatch samples at tt (dB) | 60 min | 62.9 | | |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 62.9 | | 59.1, unmet |
 | nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.103 | 0.106 | 0.102 |
 | input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.53 |
 | power from supply and references (mW) | 1.6 max | 0.644 | 0.446 | 0.929 |
@@ -42,6 +42,11 @@ there the positive output's top of +0.41 V leaves the OTA's PMOS cascode too lit
 the outer 90 fF steps at +-360 fF come out 5 % short. The same measure over levels two to
 eight of that run (+-270 fF) is 0.17 %, computed from its printed levels, not a bench of its own.
 The miss is listed as unmet in signoff/pending.
+
+The specification's mismatch rows run at tt. The same 30 samples at ff_hot (signoff sim
+signoff/mekchop.toml supply --corner ff_hot, schematic, commit c3c5c87) reject the supply tone by
+59.06 dB at worst, 3 samples under 60 dB, with an offset of 0.95 to 5.64 mV (mean and 3 sigma).
+That miss is listed as unmet in signoff/pending; mismatch at ss_cold has not been run.
 
 Power at ss_cold and ff_hot is printed by the channel bench but only the tt figure is a row.
 The swing is from the settling bench (signoff sim), the rest from the CI run. The noise is an
