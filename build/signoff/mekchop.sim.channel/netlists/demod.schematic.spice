@@ -1,28 +1,0 @@
-* demod
-.subckt demod_switch a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends demod_switch
-
-.subckt demod vdd vss op on v1 v2 sh shb sl slb
-xsample_a op sample_a sh shb vdd vss demod_switch
-xsample_c on sample_c sh shb vdd vss demod_switch
-xshare_a sample_a v1 sl slb vdd vss demod_switch
-xshare_c sample_c v2 sl slb vdd vss demod_switch
-xsample_b on sample_b sl slb vdd vss demod_switch
-xsample_d op sample_d sl slb vdd vss demod_switch
-xshare_b sample_b v1 sh shb vdd vss demod_switch
-xshare_d sample_d v2 sh shb vdd vss demod_switch
-xcap_a sample_a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcap_b sample_b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcap_c sample_c vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcap_d sample_d vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xhold_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xhold_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-cwire_a sample_a vss 10f
-cwire_b sample_b vss 10f
-cwire_c sample_c vss 10f
-cwire_d sample_d vss 10f
-cwire_1 v1 vss 10f
-cwire_2 v2 vss 10f
-.ends demod
