@@ -49,7 +49,8 @@ signoff/mekchop.toml supply --corner ff_hot, schematic, commit c3c5c87) reject t
 That miss is listed as unmet in signoff/pending; mismatch at ss_cold has not been run.
 
 Power at ss_cold and ff_hot is printed by the channel bench but only the tt figure is a row.
-The swing is from the settling bench (signoff sim), the rest from the CI run. The noise is an
+The swing is from the settling bench (signoff sim) and the ff_hot mismatch figure from the signoff sim
+run named above; the rest is from the CI run. The noise is an
 estimate: ngspice has no periodic noise analysis, so each phase gets a .noise from 200 kHz up
 and the post-processor folds the sampled parts (scripts/noise.tcl).
 
