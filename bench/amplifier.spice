@@ -48,8 +48,8 @@ xci2 icm eln sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcc1 cdrv elp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcc2 cdrv eln sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xcd on vcm sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-xs1 eln op rst rstb vdd 0 switch_mid
-xs2 vcm elp rst rstb vdd 0 switch_mid
+xs1 eln op rst rstb vdd 0 switch_cf_reset
+xs2 vcm elp rst rstb vdd 0 switch_vcm_reset
 
 * drives of half H: mass on vrefh, cancellation plates on vrefl
 rmass mass vrefh 50

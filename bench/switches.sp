@@ -1,6 +1,9 @@
-Mekchop switch table: on-resistance over 0.54 to 1.26 V and off-leakage
+Mekchop switch table: on-resistance over 0.54 to 1.26 V, off-leakage at 85 C
 .include ../netlist/demod.spice
 .include ../netlist/switch.spice
+
+* full-scale swing per output at the cap-low corner
+.param swing=0.41
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
@@ -17,11 +20,15 @@ roffb_gate offb_source offb 50
 
 * closed switches, 1 mV across each
 vclosed closed 0 0.9
-* open switches, both sides swept
-vopen_a open_a 0 0.9
-vopen_b open_b 0 0.9
 
-* sample
+* open switches: each side at vcm + k*swing, k swept over -1, 0, 1
+vmid mid 0 {vcm}
+vstep_a step_a 0 0
+vstep_b step_b 0 0
+eopen_a open_a mid step_a 0 {swing}
+eopen_b open_b mid step_b 0 {swing}
+
+* demodulator sampler
 rclosed_sample closed closed_a_sample 100
 vdelta_sample closed delta_sample 1m
 rdelta_sample delta_sample closed_b_sample 100
@@ -30,16 +37,25 @@ vopen_a_sample open_a open_a_sample 0
 vopen_b_sample open_b open_b_sample 0
 xopen_sample open_a_sample open_b_sample off offb vdd 0 demod_switch
 
-* reset
-rclosed_reset closed closed_a_reset 100
-vdelta_reset closed delta_reset 1m
-rdelta_reset delta_reset closed_b_reset 100
-xclosed_reset closed_a_reset closed_b_reset on onb vdd 0 switch_mid
-vopen_a_reset open_a open_a_reset 0
-vopen_b_reset open_b open_b_reset 0
-xopen_reset open_a_reset open_b_reset off offb vdd 0 switch_mid
+* Cf reset
+rclosed_cf_reset closed closed_a_cf_reset 100
+vdelta_cf_reset closed delta_cf_reset 1m
+rdelta_cf_reset delta_cf_reset closed_b_cf_reset 100
+xclosed_cf_reset closed_a_cf_reset closed_b_cf_reset on onb vdd 0 switch_cf_reset
+vopen_a_cf_reset open_a open_a_cf_reset 0
+vopen_b_cf_reset open_b open_b_cf_reset 0
+xopen_cf_reset open_a_cf_reset open_b_cf_reset off offb vdd 0 switch_cf_reset
 
-* cmfb
+* in+ and icm resets
+rclosed_vcm_reset closed closed_a_vcm_reset 100
+vdelta_vcm_reset closed delta_vcm_reset 1m
+rdelta_vcm_reset delta_vcm_reset closed_b_vcm_reset 100
+xclosed_vcm_reset closed_a_vcm_reset closed_b_vcm_reset on onb vdd 0 switch_vcm_reset
+vopen_a_vcm_reset open_a open_a_vcm_reset 0
+vopen_b_vcm_reset open_b open_b_vcm_reset 0
+xopen_vcm_reset open_a_vcm_reset open_b_vcm_reset off offb vdd 0 switch_vcm_reset
+
+* CMFB
 rclosed_cmfb closed closed_a_cmfb 100
 vdelta_cmfb closed delta_cmfb 1m
 rdelta_cmfb delta_cmfb closed_b_cmfb 100
@@ -52,55 +68,53 @@ xopen_cmfb open_a_cmfb open_b_cmfb off offb vdd 0 switch_small
 .option gmin=1e-15
 
 .control
+* on-resistance at the corner's own supply and temperature
 * 20 mV steps, so the worst point between the table's levels is caught
 dc vclosed 0.54 1.2601 0.02
-let ron_sample = (v(closed_a_sample) - v(closed_b_sample))/i(vdelta_sample)/(-1000)
-let ron_sample_540mv_kohm = ron_sample[0]
-echo "ron_sample_540mv_kohm = $&ron_sample_540mv_kohm"
-let ron_sample_720mv_kohm = ron_sample[9]
-echo "ron_sample_720mv_kohm = $&ron_sample_720mv_kohm"
-let ron_sample_900mv_kohm = ron_sample[18]
-echo "ron_sample_900mv_kohm = $&ron_sample_900mv_kohm"
-let ron_sample_1080mv_kohm = ron_sample[27]
-echo "ron_sample_1080mv_kohm = $&ron_sample_1080mv_kohm"
-let ron_sample_1260mv_kohm = ron_sample[36]
-echo "ron_sample_1260mv_kohm = $&ron_sample_1260mv_kohm"
-let ron_sample_max_kohm = vecmax(ron_sample)
-echo "ron_sample_max_kohm = $&ron_sample_max_kohm"
-let ron_reset = (v(closed_a_reset) - v(closed_b_reset))/i(vdelta_reset)/(-1000)
-let ron_reset_540mv_kohm = ron_reset[0]
-echo "ron_reset_540mv_kohm = $&ron_reset_540mv_kohm"
-let ron_reset_720mv_kohm = ron_reset[9]
-echo "ron_reset_720mv_kohm = $&ron_reset_720mv_kohm"
-let ron_reset_900mv_kohm = ron_reset[18]
-echo "ron_reset_900mv_kohm = $&ron_reset_900mv_kohm"
-let ron_reset_1080mv_kohm = ron_reset[27]
-echo "ron_reset_1080mv_kohm = $&ron_reset_1080mv_kohm"
-let ron_reset_1260mv_kohm = ron_reset[36]
-echo "ron_reset_1260mv_kohm = $&ron_reset_1260mv_kohm"
-let ron_reset_max_kohm = vecmax(ron_reset)
-echo "ron_reset_max_kohm = $&ron_reset_max_kohm"
-let ron_cmfb = (v(closed_a_cmfb) - v(closed_b_cmfb))/i(vdelta_cmfb)/(-1000)
-let ron_cmfb_540mv_kohm = ron_cmfb[0]
-echo "ron_cmfb_540mv_kohm = $&ron_cmfb_540mv_kohm"
-let ron_cmfb_720mv_kohm = ron_cmfb[9]
-echo "ron_cmfb_720mv_kohm = $&ron_cmfb_720mv_kohm"
-let ron_cmfb_900mv_kohm = ron_cmfb[18]
-echo "ron_cmfb_900mv_kohm = $&ron_cmfb_900mv_kohm"
-let ron_cmfb_1080mv_kohm = ron_cmfb[27]
-echo "ron_cmfb_1080mv_kohm = $&ron_cmfb_1080mv_kohm"
-let ron_cmfb_1260mv_kohm = ron_cmfb[36]
-echo "ron_cmfb_1260mv_kohm = $&ron_cmfb_1260mv_kohm"
-let ron_cmfb_max_kohm = vecmax(ron_cmfb)
-echo "ron_cmfb_max_kohm = $&ron_cmfb_max_kohm"
+foreach kind sample cf_reset vcm_reset cmfb
+  let ron_{$kind} = (v(closed_a_{$kind}) - v(closed_b_{$kind}))/i(vdelta_{$kind})/(-1000)
+  let level = ron_{$kind}[0]
+  echo "ron_{$kind}_540mv_kohm = $&level"
+  let level = ron_{$kind}[9]
+  echo "ron_{$kind}_720mv_kohm = $&level"
+  let level = ron_{$kind}[18]
+  echo "ron_{$kind}_900mv_kohm = $&level"
+  let level = ron_{$kind}[27]
+  echo "ron_{$kind}_1080mv_kohm = $&level"
+  let level = ron_{$kind}[36]
+  echo "ron_{$kind}_1260mv_kohm = $&level"
+  let level = vecmax(ron_{$kind})
+  echo "ron_{$kind}_max_kohm = $&level"
+end
 
-* every pair of levels on the two sides
-dc vopen_a 0.54 1.2601 0.18 vopen_b 0.54 1.2601 0.18
-let leak_sample = max(vecmax(abs(i(vopen_a_sample))), vecmax(abs(i(vopen_b_sample))))*1e12
-echo "ileak_sample_pa = $&leak_sample"
-let leak_reset = max(vecmax(abs(i(vopen_a_reset))), vecmax(abs(i(vopen_b_reset))))*1e12
-echo "ileak_reset_pa = $&leak_reset"
-let leak_cmfb = max(vecmax(abs(i(vopen_a_cmfb))), vecmax(abs(i(vopen_b_cmfb))))*1e12
-echo "ileak_cmfb_pa = $&leak_cmfb"
+* off-leakage at 85 C, low supply
+* The sides take every pair of vcm - S, vcm and vcm + S: S or 2S across in both polarities.
+* A leakage is the larger of the currents into the two sides.
+alterparam vdd=1.62
+reset
+option temp=85
+dc vstep_a -1 1.01 1 vstep_b -1 1.01 1
+* the figures are kept in a list, since the vectors are gone after reset
+set low = ( )
+foreach kind sample cf_reset vcm_reset cmfb
+  let leak = max(vecmax(abs(i(vopen_a_{$kind}))), vecmax(abs(i(vopen_b_{$kind}))))*1e12
+  echo "ileak_{$kind}_1620mv_pa = $&leak"
+  set low = ( $low "$&leak" )
+end
+
+* the same at high supply, and the worst of the two
+alterparam vdd=1.98
+reset
+option temp=85
+dc vstep_a -1 1.01 1 vstep_b -1 1.01 1
+set index = 1
+foreach kind sample cf_reset vcm_reset cmfb
+  let leak = max(vecmax(abs(i(vopen_a_{$kind}))), vecmax(abs(i(vopen_b_{$kind}))))*1e12
+  echo "ileak_{$kind}_1980mv_pa = $&leak"
+  let worst = max(leak, $low[$index])
+  echo "ileak_{$kind}_pa = $&worst"
+  let next = $index + 1
+  set index = "$&next"
+end
 .endc
 .end

@@ -21,8 +21,8 @@ xn1 cdrv exc vrefl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=
 xp1 cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 ohm, matches the mass driver
 
 * reset: Cf shorted, in+ to vcm
-xs1 eln op rst rstb vdd vss switch_mid
-xs2 vcm elp rst rstb vdd vss switch_mid
+xs1 eln op rst rstb vdd vss switch_cf_reset
+xs2 vcm elp rst rstb vdd vss switch_vcm_reset
 
 * dummy load on on
 xcd on vcm sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ 0.92 pF, op's series load through Cf

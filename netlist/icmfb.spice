@@ -20,7 +20,7 @@ xm9 mir vcp mirs vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.5
 xm10 icm vcp icms vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * reset to vcm
-xs1 vcm icm rst rstb vdd vss switch_mid
+xs1 vcm icm rst rstb vdd vss switch_vcm_reset
 
 * wire estimate
 cw1 icm vss 20f
