@@ -28,8 +28,8 @@ xcp cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 p
 ccan cdrv inputs 10p
 
 * switch gates and wire
-crst rst 0 130f
-crstb rstb 0 390f
+crst rst 0 350f
+crstb rstb 0 560f
 cexc exc 0 170f
 cexcb excb 0 170f
 csh sh 0 170f
