@@ -56,10 +56,11 @@ are no row's, so CI does not run them: their figures come from
        W/L = 20 was about 0.5 Mohm, and sensitivity fell to about 115 mV.
      - serious
      - Switch table with devices chosen for that corner.
-     - Switches bench: on-resistance at ss_cold at most 0.77 kohm (input reset) and
-       3.41 kohm (sampler, CMFB); off-leakage at ff_hot at most 5.3 pA. At ff with 1.62 V
-       and 85 C the leakage is 48.7 and 192.5 pA against 10 pA, listed in signoff/pending.
-       Native NMOS halves leaked nA at ff_hot and were dropped
+     - Switches bench, after the resets were resized: on-resistance at ss_cold at most
+       0.59 kohm (in+ and icm resets), 1.14 kohm (Cf reset) and 3.41 kohm (sampler, CMFB);
+       off-leakage at 85 C, 1.62 and 1.98 V, with S and 2S across, at most 348 pA (in+ and
+       icm resets), 91 pA (Cf reset) and 229 pA (sampler, CMFB), all at ff and 1.62 V
+       (doc/notes/reset-switch-leakage.md). Native NMOS halves leaked nA at ff_hot and were dropped
        (doc/notes/demod-switch-leakage.md). Channel at ss_cold and drift at 1.62 V, -40 C
        in the CI run: met.
    * - 5
