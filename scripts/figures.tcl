@@ -87,9 +87,18 @@ proc figures::line_fit {xs ys} {
 }
 
 # Amplitude of the component at frequency over a whole number of periods from start,
-# by trapezoidal integration, so uneven time steps are fine
-proc figures::tone {rows frequency start periods} {
+# by trapezoidal integration, so uneven time steps are fine. A Hann window keeps a decaying
+# start-up transient out of the line; it needs three periods or more, because over fewer its
+# side lobe takes in half the DC level.
+proc figures::tone {rows frequency start periods {window rectangular}} {
+    if {$window ni {rectangular hann}} {
+        error "unknown window $window"
+    }
+    if {$window eq "hann" && $periods < 3} {
+        error "a Hann window needs three periods or more, not $periods"
+    }
     set stop [expr {$start + $periods/double($frequency)}]
+    set span [expr {$stop - $start}]
     set omega [expr {2*acos(-1)*$frequency}]
     set real 0.0; set imaginary 0.0; set covered 0.0
     set previous {}
@@ -103,6 +112,10 @@ proc figures::tone {rows frequency start periods} {
                 # linear interpolation at the window's edges
                 set va [expr {$v0 + ($value - $v0)*($a - $t0)/($time - $t0)}]
                 set vb [expr {$v0 + ($value - $v0)*($b - $t0)/($time - $t0)}]
+                if {$window eq "hann"} {
+                    set va [expr {$va*2*sin(acos(-1)*($a - $start)/$span)**2}]
+                    set vb [expr {$vb*2*sin(acos(-1)*($b - $start)/$span)**2}]
+                }
                 set real [expr {$real + 0.5*($b - $a)*($va*cos($omega*$a) + $vb*cos($omega*$b))}]
                 set imaginary [expr {$imaginary + 0.5*($b - $a)*($va*sin($omega*$a) + $vb*sin($omega*$b))}]
                 set covered [expr {$covered + $b - $a}]
@@ -110,7 +123,6 @@ proc figures::tone {rows frequency start periods} {
         }
         set previous $row
     }
-    set span [expr {$stop - $start}]
     if {$covered < 0.999*$span} {
         error "the data cover [format %.3g $covered] s of the [format %.3g $span] s window"
     }

@@ -95,6 +95,55 @@ test tone-script {the script reads a wrdata file and names its figure} -body {
     list $status [regexp {^fold_db = (\S+)$} $output -> value] [near $value 40 0.05]
 } -result {0 1 1}
 
+# a tone riding on a start-up transient that decays with tau = 8.6 us from 2 mV
+proc transient_rows {amplitude} {
+    set rows {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step*1e-7}]
+        lappend rows [list $time [expr {3e-3 + 2e-3*exp(-$time/8.6e-6) + $amplitude*sin(2*acos(-1)*20e3*$time + 0.4)}]]
+    }
+    return $rows
+}
+
+test tone-hann-amplitude {the Hann window reads 1 mV at 20 kHz exactly over five periods} -body {
+    near [figures::tone [sine_rows 20e3 1e-3 0 320e-6] 20e3 50e-6 5 hann] 1e-3 2e-6
+} -result 1
+
+test tone-hann-transient {a decaying start-up stays out of the Hann line but not the rectangular one} -body {
+    set hann [figures::tone [transient_rows 10e-6] 20e3 30e-6 5 hann]
+    set rectangular [figures::tone [transient_rows 10e-6] 20e3 30e-6 5]
+    list [near $hann 10e-6 0.3e-6] [expr {abs($rectangular - 10e-6) > 2e-6}]
+} -result {1 1}
+
+test tone-hann-short {a Hann window over two periods fails} -body {
+    figures::tone [sine_rows 20e3 1e-3 0 320e-6] 20e3 50e-6 2 hann
+} -returnCodes error -match glob -result {*three periods*}
+
+test tone-window-unknown {an unknown window fails} -body {
+    figures::tone [sine_rows 20e3 1e-3 0 320e-6] 20e3 50e-6 5 flat
+} -returnCodes error -match glob -result {*unknown window*}
+
+test tone-script-hann {the script takes the window before its figure's name} -body {
+    set path [makeFile {} tone_hann_case.txt]
+    set channel [open $path w]
+    foreach row [transient_rows 20e-6] {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    lassign [script tone.tcl -window hann psrr_db 20e3 30e-6 5 0.02 $path] status output
+    list $status [regexp {^psrr_db = (\S+)$} $output -> value] [near $value 60 0.3]
+} -result {0 1 1}
+
+test tone-script-window-garbled {a garbled window name fails} -body {
+    set path [makeFile {} tone_hann_garbled.txt]
+    set channel [open $path w]
+    foreach row [transient_rows 20e-6] {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    lindex [script tone.tcl -window hanning psrr_db 20e3 30e-6 5 0.02 $path] 0
+} -result 1
+
 test tone-garbled {a garbled wrdata line fails} -body {
     set path [makeFile "0 0.1\n1e-6 nan-ish\n2e-6 0.1" tone_garbled.txt]
     lindex [script tone.tcl psrr_db 20e3 0 1 0.02 $path] 0
