@@ -1,11 +1,13 @@
 * channel under test with its bench sources, sensor and hub ADC
 * The including deck sets tone, ftone, tdelay and start_out, and drives accel (dC in pF).
+* The clock's duty can be set with --at duty=0.45.
+.param duty=0.5
 .include ../netlist/mekchop.spice
 .include fixture.spice
 .include sensor.spice
 .include hub_adc.spice
 
-xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay}
+xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 xdut vdd 0 clk vrefh vrefl vcm mass elp eln outp outn mekchop
 xsens mass elp eln accel sensor
 xadc outp outn track trackb 0 vdd hub_adc

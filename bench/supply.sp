@@ -1,23 +1,30 @@
-Mekchop channel at dC = 0: offset, then a 20 mV, 20 kHz supply tone
-* The channel's differential output settles to its offset over about 60 us from power-up, so the
-* offset is read from 50 to 70 us. The tone starts at 70 us; one period of lead-in, then the
-* specification's five periods from 120 us are measured.
-.param start_out=0 tone=20m ftone=20k tdelay=70u
+Mekchop channel at dC = 0: offset and a 20 mV, 20 kHz supply tone
+* The tone runs from power-up. The output settles to its offset through the filter (tau about
+* 8.6 us), so both figures are taken over the same five tone periods from 40 us: the offset as
+* their mean, where the tone averages out, and the line through a Hann window, which keeps
+* the rest of the start-up out of it.
+.param start_out=0 tone=20m ftone=20k tdelay=0
 .include rig.spice
-* A 60 dB tone rejection is a 20 uV line, below what the channel benches' tolerances resolve
-* (they read 48.7 dB where gear at reltol=1e-4 and a trapezoidal run at chgtol=1e-15 both read 69.6).
-* The 10 ns maximum step stays: a 50 ns one moved mismatch samples by up to 4 dB.
+* Gear at reltol = 1e-4 with a 50 ns maximum step reads the 20 kHz line of the ff_hot channel
+* within 0.4 dB of gear at 1e-5 and 1e-6 (doc/notes/simulation-rate.md).
 .option method=gear reltol=1e-4
+
+* The line depends on the divide-by-four's power-up state, which sets the hub ADC's tracking
+* against the halves: 13.9 uV with q1 = q2 = 1 and 5.3 uV one clock later at ff_hot. Left to
+* itself the operating point picks a state that changes with the tolerances, so the bench
+* starts in the worse one.
+.ic v(xdut.xpg.q1)={vdd} v(xdut.xpg.q2)={vdd} v(xdut.xpg.master1)=0 v(xdut.xpg.slave1)=0
++ v(xdut.xpg.master2)={vdd} v(xdut.xpg.slave2)=0 v(xdut.xpg.latch)={vdd}
 
 vaccel accel 0 0
 
 .save v(outp) v(outn)
-.tran 10n 370u
+.tran 50n 290u
 
 .control
 run
 let vdiff = v(outp) - v(outn)
-meas tran offset avg vdiff from=50u to=70u
+meas tran offset avg vdiff from=40u to=290u
 let offset_mv = offset*1000
 echo "offset_mv = $&offset_mv"
 wrdata tone.txt vdiff

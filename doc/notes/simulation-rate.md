@@ -46,3 +46,37 @@ The sensitivity held at 50 ns, and the CI run of commit a6b8924 used it, but the
 Run alone, the channel bench at tt took 37.2 s of one core for 130 us at 50 ns, parsing and operating point included (signoff sim signoff/mekchop.toml channel --corner tt, commit 5f6a8c4): 28.6 s per 100 us. At 25 ns the same run took 36.5 s, 28.1 s per 100 us (commit e9dca1e), within the plan's rate of 30 s.
 
 The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the supply tone needs the tighter tolerance (see the supply rejection note), and a 50 ns step moved mismatch samples' tone rejection by up to 4 dB there while gaining only 4 %. Trapezoidal integration at reltol = 1e-4 ran 20 % faster than gear but read 1.4 to 4.1 dB more rejection on the worst tt mismatch sample and at ff_hot (66.97 against 62.91 dB, 63.70 against 62.33 dB), and at default reltol with chgtol = 1e-15 it read 27 to 47 dB, so gear stays.
+
+## Supply bench: the divide-by-four's power-up state
+
+The supply bench at ff_hot read 62.16 dB at gear reltol = 1e-4 and 71.65 dB at 1e-5 on another machine, which looked like a line that the integrator had not resolved. Runs of the supply deck at ff_hot on commit a674c37 (ngspice directly on signoff's flattened deck, tone from power-up, 280 us, line over four periods from 80 us) show that the two runs started the channel in different states:
+
+| start | integration | 20 kHz line | time for 280 us |
+|---|---|---|---|
+| operating point (q1 = q2 = 1) | gear, reltol = 1e-4 | 13.6 uV | 304 s |
+| operating point (q1 = q2 = 1) | gear, reltol = 1e-5 | 13.9 uV | 545 s |
+| operating point (q1 = 0, q2 = 1) | gear, reltol = 1e-6 | 5.3 uV | 981 s |
+| operating point (q1 = 0, q2 = 1) | trap, reltol = 1e-6 | 5.3 uV | 757 s |
+| .ic q1 = q2 = 1 | gear, reltol = 1e-5 | 13.5 uV | 531 s |
+| .ic q1 = q2 = 1 | gear, reltol = 1e-6 | 13.9 uV | 901 s |
+| .ic q1 = 0, q2 = 1 | gear, reltol = 1e-4 | 8.1 uV | 267 s |
+| .ic q1 = 0, q2 = 1 | gear, reltol = 1e-5 | 5.0 uV | 524 s |
+
+The operating point leaves the phase generator's Johnson counter in whichever of its four states the Newton iterations reach, and at reltol = 1e-6 they reached another one. The counter's state sets which half is under way when the hub ADC starts tracking, and the line depends on it. In each state the line agrees within 0.5 dB between 1e-5 and 1e-6, and in the worse state also at 1e-4. Moving only the ADC's tracking window by 0.5, 1 and 1.5 us read 9.7, 14.3 and 9.7 uV at 1e-4.
+
+So the bench now starts the counter by .ic in q1 = q2 = 1, the worst of the four states at ff_hot after the reset switches were resized (commit 86af8cd, gear at 1e-4 and 50 ns: 19.8, 15.4, 13.2 and 9.0 uV from q1 = q2 = 1 round the count). A chip starts in any state, so the row is held at the worst.
+
+## Supply bench: cost
+
+The tone now runs from power-up, and both figures come from the same five periods from 40 us: the offset as their mean, the line through a Hann window (scripts/tone.tcl), which keeps the filter's settling (tau about 8.6 us) out of it. A rectangular window from 30 us read 24.8 uV where the settled line was 13.6 uV. Three ways to make each run cheaper were tried, at ff_hot from q1 = q2 = 1, against the line of gear at reltol = 1e-5 (13.5 uV):
+
+| setting | line | time for 280 us |
+|---|---|---|
+| gear, reltol = 1e-4, 10 ns maximum step | 13.5 uV | 304 s |
+| gear, reltol = 1e-4, 50 ns maximum step (used) | 13.8 uV | 253 s |
+| gear, reltol = 1e-4, trtol = 3 | 13.3 uV | 324 s |
+| trap, reltol = 1e-4 | 11.4 uV | 206 s |
+| trap, reltol = 1e-4, trtol = 3 | 14.1 uV | 272 s |
+| trap, reltol = 1e-4, trtol = 1 | 13.7 uV | 361 s |
+
+Trapezoidal integration at 1e-4 is cheaper but 1.5 dB off. About 800 of the 1000 time points of each 2 us period fall within a few ns of the clock edges, where the phase generator's logic switches in tens of picoseconds, so the maximum step and the window's length are the only levers that keep the tolerance. Side by side on this machine (commit 86af8cd plus this bench, ff_hot, both runs started together), the bench of commit c3c5c87 (370 us, 10 ns) took 327 s and this one 241 s, 0.74 of the cost. The aim of half is not met.
