@@ -1,7 +1,7 @@
 * channel under test with its bench sources, sensor and hub ADC
 * The including deck sets tone, ftone, tdelay and start_out, and drives accel (dC in pF).
-* The clock's duty can be set with --at duty=0.45.
-.param duty=0.5
+* The clock's duty and the sensor's rest capacitance can be set with --at (duty=0.45, rest=5.5e-12).
+.param duty=0.5 rest=5p
 .include ../netlist/mekchop.spice
 .include fixture.spice
 .include sensor.spice
@@ -9,7 +9,7 @@
 
 xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 xdut vdd 0 clk vrefh vrefl vcm mass elp eln outp outn mekchop
-xsens mass elp eln accel sensor
+xsens mass elp eln accel sensor rest={rest}
 xadc outp outn track trackb 0 vdd hub_adc
 
 * The filter starts near the first level that the deck expects (start_out, differential), since

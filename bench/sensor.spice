@@ -1,6 +1,6 @@
 * bench accelerometer: two 5 pF electrodes on one proof mass, with pads
-* v(accel) is the imbalance dC in pF: C1 = 5 pF + dC, C2 = 5 pF - dC.
-.subckt sensor mass elp eln accel
+* v(accel) is the imbalance dC in pF: C1 = rest + dC, C2 = rest - dC, with rest 5 pF unless set.
+.subckt sensor mass elp eln accel params: rest=5p
 
 * pads, bond and board
 cpadm mass 0 1p
@@ -14,8 +14,8 @@ rbondn eln pn 5
 cboardn pn 0 0.5p
 
 * rest capacitance
-c1 pm pp 5p
-c2 pm pn 5p
+c1 pm pp {rest}
+c2 pm pn {rest}
 
 * imbalance, up to 360 fF
 * The moving part is a fixed capacitor driven by a scaled copy of the electrode voltage, so its charge is
