@@ -3,8 +3,10 @@
 SIGNOFF := signoff
 CONFIG := signoff/mekchop.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff channel bench plots crossings clean
+.PHONY: test tcl-tests signoff layout channel bench plots crossings clean
 
 # README's test command: post-processor tests, then the whole sign-off, then what is still open
 test: tcl-tests signoff
@@ -14,8 +16,17 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# The drawn charge amplifier; the script writes build/layout/chargeamp.gds. Magic exits 0
+# after a script error, so the GDS is removed first and its absence is the failure.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/chargeamp.gds
+	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # the channel at one corner: sensitivity and power
 channel:

@@ -41,13 +41,39 @@ xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp vcp icmfb
 vicp elp_sense elp dc 0 ac {icm_ac}
 vicn eln_sense eln dc 0 ac {icm_ac}
 
-* Cf, Ci pair, cancellation pair and dummy, as in the cell
-xcf op eln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci1 icm elp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xci2 icm eln sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcc1 cdrv elp sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xcc2 cdrv eln sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xcd on vcm sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+* Cf, Ci pair, cancellation pair and dummy, as in the cell: 0.5 pF units
+xcf1 eln op sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcf2 eln op sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci1a elp icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci1b elp icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci1c elp icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci1d elp icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci2a eln icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci2b eln icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci2c eln icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci2d eln icm sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1a elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1b elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1c elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1d elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1e elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1f elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1g elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1h elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1i elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc1j elp cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2a eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2b eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2c eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2d eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2e eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2f eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2g eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2h eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2i eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcc2j eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcd1 vcm on sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcd2 vcm on sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xs1 eln op rst rstb vdd 0 switch_mid
 xs2 vcm elp rst rstb vdd 0 switch_mid
 

@@ -21,7 +21,4 @@ xm10 icm vcp icms vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.
 
 * reset to vcm
 xs1 vcm icm rst rstb vdd vss switch_mid
-
-* wire estimate
-cw1 icm vss 20f
 .ends

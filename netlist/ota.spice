@@ -23,9 +23,4 @@ xm8 op vcn sinkp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=2
 * sinks under CMFB control
 xm9 sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35 $ 4 units at cmc = vbn
 xm10 sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
-
-* wire estimate
-cw1 foldn vss 20f
-cw2 foldp vss 20f
-cw3 tail vss 10f
 .ends
