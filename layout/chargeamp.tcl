@@ -24,6 +24,12 @@ array set size {
 # capacitor units (side in um): 0.5 pF in the main array, 100 fF in the CMFB group
 set unit_main 15.65
 set unit_cmfb 6.91
+# Top-plate contacts as a strip of 4 % (main units) and 10 % (CMFB units) of the width,
+# because the extraction counts metal4 over the bottom plate as wiring capacitance even
+# inside the cap: 5 % of a unit at full coverage. At 4 % the main units' strip edges stay
+# on the grid, where the dummies and the vcm units are joined from the side.
+set cap_contact 4
+set cap_contact_cmfb 10
 
 # geometry helpers, in um on the 5 nm grid
 
@@ -101,13 +107,16 @@ proc extent {cell} {
     return $extentcache($cell)
 }
 
-proc mosfet {model width length fingers} {
-    return [cellfor $model w [expr {double($width) / $fingers}] l $length nf $fingers guard 0 topc 1 botc 1]
+# A bare device has no metal1 on its source and drain stripes, only local interconnect.
+proc mosfet {model width length fingers {bare 0}} {
+    set via [expr {$bare ? 0 : 100}]
+    return [cellfor $model w [expr {double($width) / $fingers}] l $length nf $fingers guard 0 topc 1 botc 1 \
+        viasrc $via viadrn $via]
 }
 
 # Places a MOSFET centred at (x, y) and returns where its stripes and gate contacts are.
-proc fet {name model width length fingers x y} {
-    set cell [mosfet $model $width $length $fingers]
+proc fet {name model width length fingers x y {bare 0}} {
+    set cell [mosfet $model $width $length $fingers $bare]
     place $name $cell $x $y
     set finger [expr {double($width) / $fingers}]
     set half [expr {($fingers > 1 && $length < 0.185) ? 0.0925 : $length / 2.0}]
@@ -122,7 +131,7 @@ proc fet {name model width length fingers x y} {
         lappend gates [snap5 [expr {$x + ($k - ($fingers - 1) / 2.0) * $pitch}]]
     }
     set box [extent $cell]
-    return [dict create x $x y $y finger $finger length $length pitch $pitch \
+    return [dict create x $x y $y finger $finger length $length pitch $pitch bare $bare \
         stripes $stripes gates $gates \
         top [snap5 [expr {$y + $finger / 2.0 + $reach}]] bottom [snap5 [expr {$y - $finger / 2.0 - $reach}]] \
         alternate [expr {$fingers > 1 && $length < 0.26}] \
@@ -254,6 +263,9 @@ proc straps {items lines} {
         foreach x [dict get $dev stripes] net $nets {
             if {![dict exists $lines $net]} continue
             set y [snap5 [expr {[dict get $dev y] + [dict get $lines $net]}]]
+            if {[dict get $dev bare]} {
+                square mcon $x $y 0.17
+            }
             v12 $x $y
             if {[dict exists $span $net]} {
                 lassign [dict get $span $net] y0 x1 x2
@@ -288,7 +300,9 @@ proc rowabove {level model width fingers} {
     return [snap5 [expr {$level + $rowgap + double($width) / $fingers / 2.0 + $reach}]]
 }
 
-# A switch column: NMOS below, PMOS above in the nwell, stripes alternating between the
+# A switch column: NMOS below, PMOS above in the nwell, both bare (the stripes of its two
+# nets interleave, and metal1 on them would add to the capacitance across the switch),
+# stripes alternating between the
 # nets of even and odd stripes (nets: n-even n-odd p-even p-odd), each net on its own
 # metal2 line. The NMOS bottom contacts sit at y, the PMOS bottom contacts 1 um above well.
 # Gates: NMOS on its bottom bar, PMOS on its top bar; both bars leave a via on finger 0.
@@ -298,8 +312,8 @@ proc column {prefix nmodel nspec pmodel pspec nets x y well} {
     lassign $nets ne no pe po
     set nf [expr {double($nw) / $nn}]
     set pf [expr {double($pw) / $pn}]
-    set n [fet ${prefix}_n $nmodel $nw $nl $nn $x [expr {$y + $nf / 2.0 + 0.275}]]
-    set p [fet ${prefix}_p $pmodel $pw $pl $pn $x [expr {$well + 1.0 + $pf / 2.0 + 0.32}]]
+    set n [fet ${prefix}_n $nmodel $nw $nl $nn $x [expr {$y + $nf / 2.0 + 0.275}] 1]
+    set p [fet ${prefix}_p $pmodel $pw $pl $pn $x [expr {$well + 1.0 + $pf / 2.0 + 0.32}] 1]
     set result [dict create n $n p $p]
     foreach dev [list $n $p] even [list $ne $pe] odd [list $no $po] key {n p} {
         set f [dict get $dev finger]
@@ -377,7 +391,7 @@ set array_rows {
 array set plate_top {F eln P elp N eln Q elp R eln D vcm}
 array set plate_bottom {F op P icm N icm Q cdrv R cdrv D on X vss}
 
-set unit [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_main l $unit_main]
+set unit [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_main l $unit_main ccov $cap_contact]
 lassign [extent $unit] ux1 uy1 ux2 uy2
 set unit_width [expr {$ux2 - $ux1}]
 set unit_height [expr {$uy2 - $uy1}]
@@ -385,18 +399,20 @@ set unit_height [expr {$uy2 - $uy1}]
 # contact), and the bottom plate's metal4 contact strip
 set cap_x [expr {$ux1 + 0.2 + $unit_main / 2.0}]
 set cap_half [expr {$unit_main / 2.0 - 0.195}]
+set cap_side [expr {($unit_main - 0.4) * $cap_contact / 200.0 + 0.005}]
 set strip_x [expr {$ux2 - 0.26}]
 
-# Spines in the middle gap: bottom plates on metal3, top plates on metal5. Metal3 keeps
+# Spines in the middle gap, from their lowest track up: bottom plates on metal3, top plates
+# on metal5. Metal3 keeps
 # 1.34 um from any other cap (capm.11), which sets the gap.
 array set spine3 {vss -3.0 on -1.8 icm -0.6 cdrv 0.6 op 1.8}
 array set spine5 {elp -3.6 vcm 0 eln 3.6}
 set array_gap 10.0
 set column_pitch [expr {$unit_width + 1.6}]
-# channel below each row: metal2 tracks for the bottom plates of the row above, metal4
-# tracks for the top plates (elp of the row below, eln of the row above)
+# Channel below each row: metal2 tracks for the bottom plates, metal4 tracks for the top
+# plates (elp of the row below at the bottom, eln of the row above at the top).
 set channel 8.0
-array set track {vss 2.0 cdrv 3.0 icm 4.0 op 5.0 on 6.0}
+array set track {icm 2.0 op 3.0 cdrv 4.0 on 5.0 vss 6.0}
 array set track4 {elp 1.0 eln 7.0}
 set row_pitch [snap5 [expr {$unit_height + $channel}]]
 
@@ -416,8 +432,6 @@ proc unit_side {c} {
     global half
     return [expr {$c < $half ? -1 : 1}]
 }
-set first_stub [expr {[unit_x 0] - $ux1 - 1.0}]
-set last_stub [expr {[unit_x [expr {$columns - 1}]] + $ux1 + 1.0}]
 
 set r 0
 foreach letters [lreverse $array_rows] {
@@ -431,30 +445,40 @@ foreach letters [lreverse $array_rows] {
         place cap_${r}_$c $unit $x $y [expr {$side < 0 ? "h" : "0"}]
         set top_x [expr {$x + $side * $cap_x}]
 
-        # bottom plate: metal3 stub down to its track
-        set stub [expr {$x + $side * ($ux1 + 1.0)}]
-        set ty [expr {$below + $track($plate_bottom($letter))}]
-        vwire m3 $stub $ty [expr {$y + $uy1 + 0.3}] 0.5
+        # Bottom plate: metal3 stub to its track, up from the odd rows inside the ring and down
+        # from the others. A stub crosses the eln track going down and the elp track going
+        # up, and the point symmetry gives every net as many crossings of one as the other.
+        if {$r % 2 == 0 || $r == [llength $array_rows] - 1} {
+            set stub [expr {$x + $side * ($ux1 + 1.0)}]
+            set ty [expr {$below + $track($plate_bottom($letter))}]
+            vwire m3 $stub $ty [expr {$y + $uy1 + 0.3}] 0.5
+            lappend used($r,$plate_bottom($letter)) $stub
+        } else {
+            set stub [expr {$x + $side * ($ux1 + 2.2)}]
+            set ty [expr {$above + $track($plate_bottom($letter))}]
+            vwire m3 $stub $ty [expr {$y + $uy2 - 0.3}] 0.5
+            lappend used([expr {$r + 1}],$plate_bottom($letter)) $stub
+        }
         v23 $stub $ty
-        set used($r,$plate_bottom($letter)) 1
 
         # top plate: a metal4 tab from the plate's edge, never over the cap contact
         switch $plate_top([expr {$letter eq "X" ? "F" : $letter}]),$letter {
             elp,Q - elp,P {
-                vwire m4 $top_x [expr {$y + $cap_half + 0.75}] [expr {$above + $track4(elp)}] 1.5
-                set used4([expr {$r + 1}],elp) 1
+                vwire m4 $top_x [expr {$y + $cap_half + 0.3}] [expr {$above + $track4(elp)}] 0.6
+                lappend used4([expr {$r + 1}],elp) $top_x
             }
             eln,R - eln,N - eln,F {
-                vwire m4 $top_x [expr {$y - $cap_half - 0.75}] [expr {$below + $track4(eln)}] 1.5
-                set used4($r,eln) 1
+                vwire m4 $top_x [expr {$y - $cap_half - 0.3}] [expr {$below + $track4(eln)}] 0.6
+                lappend used4($r,eln) $top_x
             }
             vcm,D {
-                hwire m4 $y [expr {$top_x - $side * ($cap_half + 0.75)}] $spine5(vcm) 1.5
+                hwire m4 $y [expr {$top_x - $side * ($cap_side + 0.75)}] $spine5(vcm) 1.5
                 v45 $spine5(vcm) $y
+                lappend spine_y(vcm) $y
             }
             default {
                 # ring dummy: top plate bridged to the contact strip
-                rect m4 [expr {$top_x + $side * $cap_half}] [expr {$y - 1.0}] [expr {$x + $side * ($strip_x + 0.2)}] [expr {$y + 1.0}]
+                rect m4 [expr {$top_x + $side * $cap_side}] [expr {$y - 1.0}] [expr {$x + $side * ($strip_x + 0.2)}] [expr {$y + 1.0}]
             }
         }
         incr c
@@ -464,26 +488,31 @@ foreach letters [lreverse $array_rows] {
 set array_rows_count $r
 set array_top [snap5 [expr {$array_base + $r * $row_pitch}]]
 
-# tracks across the whole array, with vias to their spines
+# Tracks from the spine to the farthest unit on them, so the outputs' tracks stay short,
+# with vias to their spines.
 for {set k 0} {$k <= $array_rows_count} {incr k} {
     set channel_y [expr {$array_base + $k * $row_pitch}]
     foreach net [array names track] {
         if {![info exists used($k,$net)]} continue
         set ty [expr {$channel_y + $track($net)}]
-        hwire m2 $ty $first_stub $last_stub 0.5
+        set xs [lsort -real [concat $used($k,$net) $spine3($net)]]
+        hwire m2 $ty [lindex $xs 0] [lindex $xs end] 0.5
         v23 $spine3($net) $ty
+        lappend spine_y($net) $ty
     }
     foreach net [array names track4] {
         if {![info exists used4($k,$net)]} continue
         set ty [expr {$channel_y + $track4($net)}]
-        hwire m4 $ty [expr {[unit_x 0] - $cap_x}] [expr {[unit_x [expr {$columns - 1}]] + $cap_x}] 0.5
+        set xs [lsort -real [concat $used4($k,$net) $spine5($net)]]
+        hwire m4 $ty [lindex $xs 0] [lindex $xs end] 0.5
         v45 $spine5($net) $ty
+        lappend spine_y($net) $ty
     }
 }
 
 #---------------------------------------------------------------- channel above the array
 # one metal2 line for each net that leaves the array, the metal3 spines lowest
-set channel_nets {vss cdrv icm on op vcm elp eln}
+set channel_nets {on op vss cdrv icm vcm elp eln}
 set k 0
 foreach net $channel_nets {
     set line($net) [snap5 [expr {$array_top + 1.8 + 0.9 * $k}]]
@@ -491,13 +520,13 @@ foreach net $channel_nets {
 }
 set channel_top [expr {$line(eln) + 0.25}]
 foreach net [array names spine3] {
-    vwire m3 $spine3($net) [expr {$array_base + $track($net)}] $line($net) 0.5
+    vwire m3 $spine3($net) [lindex [lsort -real $spine_y($net)] 0] $line($net) 0.5
     v23 $spine3($net) $line($net)
 }
 # The metal5 spines come down to metal2 near the axis, above the ends of the metal3 spines.
 array set stack_x {elp -1.5 vcm 0 eln 1.5}
 foreach net [array names spine5] {
-    vwire m5 $spine5($net) [expr {$array_base + $track4(elp)}] $line($net) 2.0
+    vwire m5 $spine5($net) [lindex [lsort -real $spine_y($net)] 0] $line($net) 2.0
     v45 $spine5($net) $line($net)
     hwire m4 $line($net) $spine5($net) $stack_x($net) 0.5
     v24 $stack_x($net) $line($net)
@@ -512,8 +541,9 @@ foreach net [array names spine3] {
 # vss and vdd rails (metal3) on both sides, outside the widest row (the folding sources)
 lassign [sizes ota_fold] w l n
 set fold_width [fetwidth sky130_fd_pr__pfet_01v8 [expr {double($w) / $n * (2 * $n + 2)}] $l [expr {2 * $n + 2}]]
-lassign [extent [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb]] cx1 cy1 cx2 cy2
-set cm_row_x [expr {1.0 + 3 * ($cx2 - $cx1 + 2.0) + $cx2 - $cx1}]
+lassign [extent [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb ccov $cap_contact_cmfb]] cx1 cy1 cx2 cy2
+set small_width [expr {max([fetwidth sky130_fd_pr__nfet_01v8_lvt {*}[sizes small_n]], [fetwidth sky130_fd_pr__pfet_01v8_lvt {*}[sizes small_p]])}]
+set cm_row_x [expr {8 * ($small_width + 2 * 0.6 + 1.0) + 1.5 + 1.0 + 2 * ($cx2 - $cx1) + 2.0}]
 set x_rail [snap5 [expr {max($fold_width / 2.0 + 9.0, $cm_row_x + 4.0)}]]
 
 #---------------------------------------------------------------- reset and drive switches
@@ -757,7 +787,7 @@ set x_vss 8.5
 set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
 set bank_half [expr {8 * ($small_width + 2 * 0.6 + 1.0) + 1.5}]
 set x_out [snap5 [expr {max($switch_x2, $bank_half) + 1.0}]]
-set x_in [expr {$x_out + 0.8}]
+set x_vcm [expr {-$x_out - 4.0}]
 
 set ota_base [expr {$icm_top + 1.0}]
 
@@ -919,16 +949,14 @@ foreach {net side} {on -1 op 1} {
     lappend chan_x($net) $x
 }
 
-# input gates: elp on the top contacts to the left, eln on the bottom contacts to the right
+# Input gates: elp on the top contacts, eln on the bottom contacts, each to the riser that
+# already serves its reset switch and the input CM amplifier, well away from the outputs.
 set gates [dict get $in gates]
-hwire m2 $y_elp -$x_in [lindex $gates end-1] 0.32
-hwire m2 $y_eln [lindex $gates 1] $x_in 0.32
-foreach {net side y} [list elp -1 $y_elp eln 1 $y_eln] {
-    set x [expr {$side * $x_in}]
+hwire m2 $y_elp $riser_x(xs2,b) [lindex $gates end-1] 0.32
+hwire m2 $y_eln [lindex $gates 1] $riser_x(xs1,a) 0.32
+foreach {net x y} [list elp $riser_x(xs2,b) $y_elp eln $riser_x(xs1,a) $y_eln] {
     v23 $x $y
     vwire m3 $x $line($net) $y
-    v23 $x $line($net)
-    lappend chan_x($net) $x
 }
 
 # gate lines: cmc from the sinks to the left, the bias lines to the right
@@ -948,65 +976,81 @@ foreach {dev k net} [list [lindex $ncas 1] 0 vcn $tail 1 vbn [lindex $pcas 1] 0 
 }
 
 #---------------------------------------------------------------- CMFB
-# Channel 1 over the OTA takes the amplifier's nets, channel 2 under the capacitor row the
-# refresh nodes. Each switch has its external net on the left riser (down to channel 1) and
-# its refresh node on the right riser (up to channel 2).
-set cm_low {cmc vbn vcm on op}
-set cm_high {cmc op on topa1 topa2 topb1 topb2 bota1 bota2 botb1 botb2}
+# Each refresh capacitor sits over its own four switches, so the refresh nodes stay short and
+# alike: cells A1 B1 | B2 A2, mirrored about the axis, each pair about the centre. The sensing
+# capacitors take the row's ends. The amplifier's nets run in a channel under the switches.
+set cm_low {vcm op cmc on vbn}
 set k 0
 foreach net $cm_low {
     set line1($net) [snap5 [expr {$ota_top + 1.5 + 0.9 * $k}]]
     incr k
 }
-set cm_base [expr {$line1(op) + 3.4}]
+set cm_base [expr {$line1(vbn) + 3.4}]
 
-set cm_switches {
-    xsa1 op topa1 1  xsa5 vcm topa1 2  xsb1 op topb1 2  xsb5 vcm topb1 1
-    xsa3 cmc bota1 1 xsa7 vbn bota1 2  xsb3 cmc botb1 2 xsb7 vbn botb1 1
-    xsb8 vbn botb2 1 xsb4 cmc botb2 2  xsa8 vbn bota2 2 xsa4 cmc bota2 1
-    xsb6 vcm topb2 1 xsb2 on topb2 2   xsa6 vcm topa2 2 xsa2 on topa2 1
+# name, top node, bottom node, switches of the top node, switches of the bottom node
+set cm_cells {
+    a1 topa1 bota1 {xsa1 op 1 xsa5 vcm 2} {xsa3 cmc 1 xsa7 vbn 2}
+    b1 topb1 botb1 {xsb1 op 2 xsb5 vcm 1} {xsb3 cmc 2 xsb7 vbn 1}
+    b2 topb2 botb2 {xsb2 on 2 xsb6 vcm 1} {xsb4 cmc 2 xsb8 vbn 1}
+    a2 topa2 bota2 {xsa2 on 1 xsa6 vcm 2} {xsa4 cmc 1 xsa8 vbn 2}
 }
 set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
 set cm_pitch [expr {$small_width + 2 * 0.6 + 1.0}]
-set cm_count [expr {[llength $cm_switches] / 4}]
 set cm_well [snap5 [expr {$cm_base + [fetheight $nlvt {*}[sizes small_n]] + 1.0}]]
 set y_ph(1) [expr {$cm_base - 0.8}]
 set y_ph(2) [expr {$cm_base - 1.6}]
-set k 0
+
+# switches: the left cells run top, top, bottom, bottom; the right cells the mirror image
+set j 0
 set cm_top $cm_well
-foreach {name a b phase} $cm_switches {
-    set x [expr {($k - ($cm_count - 1) / 2.0) * $cm_pitch}]
-    set c [column $name $nlvt [sizes small_n] $plvt [sizes small_p] [list $a $b $a $b] $x $cm_base $cm_well]
-    set cm_col($name) $c
-    set cm_phase($name) $phase
-    set cm_top [expr {max($cm_top, [dict get $c p top])}]
-    incr k
+set i 0
+foreach {cell top bottom tops bottoms} $cm_cells {
+    set order [concat [lmap {name ext phase} $tops {list $name $ext $top $phase}] [lmap {name ext phase} $bottoms {list $name $ext $bottom $phase}]]
+    if {$i >= 2} {set order [lreverse $order]}
+    foreach entry $order {
+        lassign $entry name ext node phase
+        set x [expr {($j - 7.5) * $cm_pitch}]
+        if {$i < 2} {
+            set nets [list $ext $node $ext $node]
+        } else {
+            set nets [list $node $ext $node $ext]
+        }
+        set c [column $name $nlvt [sizes small_n] $plvt [sizes small_p] $nets $x $cm_base $cm_well]
+        set cm_col($name) [list $c $ext $node $phase [expr {$i < 2 ? 1 : -1}]]
+        set cm_top [expr {max($cm_top, [dict get $c p top])}]
+        incr j
+    }
+    incr i
 }
 set y_phb(1) [expr {$cm_top + 0.8}]
 set y_phb(2) [expr {$cm_top + 1.6}]
-set k 0
-foreach net $cm_high {
-    set line2($net) [snap5 [expr {$cm_top + 4.2 + 0.9 * $k}]]
-    incr k
+set y_node(top) [snap5 [expr {$cm_top + 4.2}]]
+set y_node(bottom) [expr {$y_node(top) + 0.9}]
+
+foreach {cell top bottom tops bottoms} $cm_cells {
+    set cm_risers($cell) {}
+    foreach {name ext phase} [concat $tops $bottoms] {
+        lassign $cm_col($name) c ext node phase side
+        set left [expr {[dict get $c x1] - 0.6}]
+        set right [expr {[dict get $c x2] + 0.6}]
+        set xe [expr {$side > 0 ? $left : $right}]
+        set xn [expr {$side > 0 ? $right : $left}]
+        riser [dict get $c p,lines] $ext $xe $line1($ext)
+        riser [dict get $c n,lines] $ext $xe $line1($ext)
+        v23 $xe $line1($ext)
+        lappend cm_x1($ext) $xe
+        set level [expr {$node eq $top ? "top" : "bottom"}]
+        riser [dict get $c n,lines] $node $xn $y_node($level)
+        riser [dict get $c p,lines] $node $xn $y_node($level)
+        v23 $xn $y_node($level)
+        lappend node_x($node) $xn
+        lappend cm_risers($cell) [list $xn $y_node($level)]
+        gatedrop [dict get $c ngate] $y_ph($phase)
+        gatedrop [dict get $c pgate] $y_phb($phase)
+    }
 }
-foreach {name a b phase} $cm_switches {
-    set c $cm_col($name)
-    set x1 [expr {[dict get $c x1] - 0.6}]
-    set x2 [expr {[dict get $c x2] + 0.6}]
-    riser [dict get $c p,lines] $a $x1 $line1($a)
-    riser [dict get $c n,lines] $a $x1 $line1($a)
-    v23 $x1 $line1($a)
-    lappend cm_x1($a) $x1
-    riser [dict get $c n,lines] $b $x2 $line2($b)
-    riser [dict get $c p,lines] $b $x2 $line2($b)
-    v23 $x2 $line2($b)
-    lappend cm_x2($b) $x2
-    lappend cm_risers [list $x2 $line2($b)]
-    gatedrop [dict get $c ngate] $y_ph($phase)
-    gatedrop [dict get $c pgate] $y_phb($phase)
-}
-set bank_x1 [expr {[dict get $cm_col(xsa1) x1] - 1.5}]
-set bank_x2 [expr {[dict get $cm_col(xsa2) x2] + 1.5}]
+set bank_x1 [expr {-8 * $cm_pitch - 1.5}]
+set bank_x2 [expr {8 * $cm_pitch + 1.5}]
 foreach phase {1 2} {
     hwire m2 $y_ph($phase) [expr {$bank_x1 - 3.0}] $bank_x2 0.4
     hwire m2 $y_phb($phase) [expr {$bank_x1 - 3.0}] $bank_x2 0.4
@@ -1015,13 +1059,12 @@ rect nwell [expr {$bank_x1 - 1.0}] $cm_well [expr {$bank_x2 + 1.0}] [expr {$cm_t
 tapline p $bank_x1 $bank_x2 [expr {$cm_base - 2.4}]
 tapline n $bank_x1 $bank_x2 [expr {$cm_top + 2.4}]
 
-# A capacitor's via down to its channel line, moved along the line to clear the switch risers
-# that pass through it on their way to higher lines.
-proc capdrop {x y} {
-    global cm_risers
+# A capacitor's metal4 drop ends in a via to its metal2 line, moved along the line to clear the
+# metal3 risers (x and top end) that pass through it on their way to higher lines.
+proc capdrop {x y risers} {
     foreach step {0 0.9 -0.9 1.5 -1.5} {
         set clear 1
-        foreach riser $cm_risers {
+        foreach riser $risers {
             lassign $riser rx ry
             if {$ry > $y + 0.1 && abs($rx - $x - $step) < 0.8} {set clear 0}
         }
@@ -1034,45 +1077,54 @@ proc capdrop {x y} {
     error "no room for the capacitor via at $x, $y"
 }
 
-# sensing and refresh capacitors: one row, mirrored halves, each pair about the centre
-set cm_caps {op:cmc on:cmc topa1:bota1 topb2:botb2 topb1:botb1 topa2:bota2 on:cmc op:cmc}
-set cm_unit [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb]
+# capacitors: the bottom plate leaves from its contact strip, the top plate from its edge,
+# both on metal4
+set cm_unit [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb ccov $cap_contact_cmfb]
 lassign [extent $cm_unit] cx1 cy1 cx2 cy2
 set cm_cap_x [expr {$cx1 + 0.2 + $unit_cmfb / 2.0}]
 set cm_cap_half [expr {$unit_cmfb / 2.0 - 0.195}]
 set cm_strip_x [expr {$cx2 - 0.26}]
-set cm_cap_pitch [expr {$cx2 - $cx1 + 2.0}]
-set cm_cap_y [snap5 [expr {$line2(botb2) + 2.5 - $cy1}]]
-set k 0
-foreach pair $cm_caps {
-    lassign [split $pair :] bottom top
-    set side [expr {$k < 4 ? -1 : 1}]
-    set offset [expr {$k < 4 ? 3 - $k : $k - 4}]
-    set x [snap5 [expr {$side * (1.0 + $offset * $cm_cap_pitch - $cx1)}]]
-    place cm_cap_$k $cm_unit $x $cm_cap_y [expr {$side < 0 ? "h" : "0"}]
-    # both plates leave on metal4: the bottom plate from its contact strip, the top plate from its edge
+set cm_cap_y [snap5 [expr {$y_node(bottom) + 2.5 - $cy1}]]
+proc cmcap {name x side} {
+    global cm_unit cm_cap_y cm_strip_x cm_cap_x cm_cap_half unit_cmfb
+    place $name $cm_unit $x $cm_cap_y [expr {$side < 0 ? "h" : "0"}]
     set xs [expr {$x + $side * $cm_strip_x}]
-    vwire m4 $xs [expr {$cm_cap_y - $unit_cmfb / 2.0 - 0.14 - 0.2}] $line2($bottom) 0.4
-    lappend cm_x2($bottom) [capdrop $xs $line2($bottom)]
     set xt [expr {$x + $side * $cm_cap_x}]
-    vwire m4 $xt [expr {$cm_cap_y - $cm_cap_half - 0.25}] $line2($top) 0.5
-    lappend cm_x2($top) [capdrop $xt $line2($top)]
-    incr k
+    return [list $xs [expr {$cm_cap_y - $unit_cmfb / 2.0 - 0.34}] $xt [expr {$cm_cap_y - $cm_cap_half}]]
+}
+
+# refresh capacitors over their cells
+set i 0
+foreach {cell top bottom tops bottoms} $cm_cells {
+    set side [expr {$i < 2 ? -1 : 1}]
+    set x [snap5 [expr {($i - 1.5) * 4 * $cm_pitch}]]
+    lassign [cmcap cm_cap_$cell $x $side] xs ys xt yt
+    vwire m4 $xs $ys $y_node(top) 0.4
+    lappend node_x($top) [capdrop $xs $y_node(top) $cm_risers($cell)]
+    vwire m4 $xt [expr {$yt - 0.25}] $y_node(bottom) 0.5
+    lappend node_x($bottom) [capdrop $xt $y_node(bottom) $cm_risers($cell)]
+    incr i
+}
+foreach {cell top bottom tops bottoms} $cm_cells {
+    foreach node [list $top $bottom] level {top bottom} {
+        set xs [lsort -real $node_x($node)]
+        hwire m2 $y_node($level) [lindex $xs 0] [lindex $xs end] 0.5
+    }
+}
+
+# sensing capacitors at the ends, straight down to the amplifier's channel
+set passing [list [list $x_out $line1(op)] [list -$x_out $line1(on)] [list $x_vcm $line1(vcm)] \
+    [list $x_bias_vbn $line1(vbn)] [list $x_cmc $line1(cmc)]]
+set cm_unit_pitch [expr {$cx2 - $cx1 + 2.0}]
+foreach {name output k side} {cm_sense_op1 op 1 -1 cm_sense_on1 on 0 -1 cm_sense_on2 on 0 1 cm_sense_op2 op 1 1} {
+    set x [snap5 [expr {$side * ($bank_x2 + 1.0 + $k * $cm_unit_pitch - $cx1)}]]
+    lassign [cmcap $name $x $side] xs ys xt yt
+    vwire m4 $xs $ys $line1($output) 0.4
+    lappend cm_x1($output) [capdrop $xs $line1($output) $passing]
+    vwire m4 $xt [expr {$yt - 0.25}] $line1(cmc) 0.5
+    lappend cm_x1(cmc) [capdrop $xt $line1(cmc) $passing]
 }
 set cm_cells_top [expr {$cm_cap_y + $cy2}]
-
-# channel 2 ties to channel 1 beside the switches
-foreach {net x} [list cmc [expr {-$cm_row_x - 1.0}] on [expr {-$cm_row_x - 1.8}] op [expr {$cm_row_x + 1.0}]] {
-    vwire m3 $x $line1($net) $line2($net)
-    v23 $x $line1($net)
-    v23 $x $line2($net)
-    lappend cm_x1($net) $x
-    lappend cm_x2($net) $x
-}
-foreach net [array names cm_x2] {
-    set xs [lsort -real $cm_x2($net)]
-    hwire m2 $line2($net) [lindex $xs 0] [lindex $xs end] 0.5
-}
 
 #---------------------------------------------------------------- lines between the blocks
 # outputs, vcm, cmc and vbn up to channel 1
@@ -1081,7 +1133,6 @@ foreach {net x} [list on -$x_out op $x_out] {
     v23 $x $line1($net)
     lappend cm_x1($net) $x
 }
-set x_vcm [expr {-$x_in - 0.8}]
 vwire m3 $x_vcm $line(vcm) $line1(vcm)
 v23 $x_vcm $line(vcm)
 v23 $x_vcm $line1(vcm)
@@ -1119,8 +1170,11 @@ foreach side {-1 1} {
 set x_edge [expr {-$x_rail - 4.0}]
 hwire m2 $y_rst $x_edge [lindex [dict get $col(xs1) ngate] 0] 0.4
 hwire m2 $y_rstb $x_edge [lindex [dict get $col(xs1) pgate] 0] 0.4
-hwire m2 $y_exc_n $x_edge [lindex [dict get $col(xdr) ngate] 0] 0.4
-hwire m2 $y_exc_p [expr {$x_edge + 1.0}] [lindex [dict get $col(xdr) pgate] 0] 0.4
+# The exc lines, which switch with the excitation, cross the elp riser on their way in, so
+# they run on across the eln riser too.
+set x_exc_end [expr {$riser_x(xs1,a) + 1.0}]
+hwire m2 $y_exc_n $x_edge $x_exc_end 0.4
+hwire m2 $y_exc_p [expr {$x_edge + 1.0}] $x_exc_end 0.4
 v23 [expr {$x_edge + 1.0}] $y_exc_n
 v23 [expr {$x_edge + 1.0}] $y_exc_p
 vwire m3 [expr {$x_edge + 1.0}] $y_exc_n $y_exc_p
