@@ -381,12 +381,16 @@ proc islandrow {prefix model width length letters y} {
 # cancellation pair, D the dummy load on on, X a dummy of the ring (both plates on vss).
 # Every group is point-symmetric about the centre, so each pair shares one centroid.
 set array_rows {
-    {X X X X X X X X X X}
-    {X R Q R P N Q R Q X}
-    {X Q R N D F P Q R X}
-    {X R Q P F D N R Q X}
-    {X Q R Q N P R Q R X}
-    {X X X X X X X X X X}
+    {X X X X X X}
+    {X R Q R Q X}
+    {X Q R Q R X}
+    {X R P N Q X}
+    {X N D F P X}
+    {X P F D N X}
+    {X Q R N P X}
+    {X R Q R Q X}
+    {X Q R Q R X}
+    {X X X X X X}
 }
 array set plate_top {F eln P elp N eln Q elp R eln D vcm}
 array set plate_bottom {F op P icm N icm Q cdrv R cdrv D on X vss}
