@@ -524,20 +524,20 @@ foreach net $channel_nets {
 }
 set channel_top [expr {$line(eln) + 0.25}]
 foreach net [array names spine3] {
+    if {![info exists spine_y($net)]} continue
     vwire m3 $spine3($net) [lindex [lsort -real $spine_y($net)] 0] $line($net) 0.5
     v23 $spine3($net) $line($net)
+    lappend chan_x($net) $spine3($net)
 }
 # The metal5 spines come down to metal2 near the axis, above the ends of the metal3 spines.
 array set stack_x {elp -1.5 vcm 0 eln 1.5}
 foreach net [array names spine5] {
+    if {![info exists spine_y($net)]} continue
     vwire m5 $spine5($net) [lindex [lsort -real $spine_y($net)] 0] $line($net) 2.0
     v45 $spine5($net) $line($net)
     hwire m4 $line($net) $spine5($net) $stack_x($net) 0.5
     v24 $stack_x($net) $line($net)
     lappend chan_x($net) $stack_x($net)
-}
-foreach net [array names spine3] {
-    lappend chan_x($net) $spine3($net)
 }
 
 
