@@ -4,9 +4,10 @@ SIGNOFF := signoff
 CONFIG := signoff/mekchop.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff layout channel bench plots crossings clean
+.PHONY: test tcl-tests signoff layout layout-plot channel bench plots crossings clean
 
 # README's test command: post-processor tests, then the whole sign-off, then what is still open
 test: tcl-tests signoff
@@ -27,6 +28,10 @@ layout:
 	@rm -f build/layout/chargeamp.gds
 	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# the README's picture of the drawn cell (KLayout's Python module)
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
 
 # the channel at one corner: sensitivity and power
 channel:

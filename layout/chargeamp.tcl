@@ -68,7 +68,6 @@ proc v34 {x y} { square m3 $x $y 0.5; square m4 $x $y 0.5; square via3 $x $y 0.3
 proc v45 {x y} { square m4 $x $y 1.42; square m5 $x $y 2.0; square via4 $x $y 1.18 }
 proc v13 {x y} { v12 $x $y; v23 $x $y }
 proc v24 {x y} { v23 $x $y; v34 $x $y }
-proc v14 {x y} { v12 $x $y; v23 $x $y; v34 $x $y }
 
 # Device cells are made once for each size, then placed by their origin. For a MOSFET with
 # gate contacts on both sides the origin is the centre of the gate row.
@@ -114,7 +113,11 @@ proc mosfet {model width length fingers {bare 0}} {
         viasrc $via viadrn $via]
 }
 
-# Places a MOSFET centred at (x, y) and returns where its stripes and gate contacts are.
+# Places a MOSFET centred at (x, y) and returns where its stripes and gate contacts are. The
+# pitch and contact offsets are those of the kit's generator (sky130::mos_device): stripes
+# 0.145 um from the gate edge, gate contacts 0.275 um (NMOS) or 0.32 um (PMOS) beyond the
+# diffusion, fingers under 0.185 um spread to that length, and contacts that alternate
+# between the sides below 0.26 um.
 proc fet {name model width length fingers x y {bare 0}} {
     set cell [mosfet $model $width $length $fingers $bare]
     place $name $cell $x $y
@@ -148,11 +151,6 @@ proc fetwidth {model width length fingers} {
 proc fetheight {model width length fingers} {
     set box [extent [mosfet $model $width $length $fingers]]
     return [expr {[lindex $box 3] - [lindex $box 1]}]
-}
-
-# source and drain: a via from stripe j to the metal2 line at height y
-proc sd {dev j y} {
-    v12 [lindex [dict get $dev stripes] $j] $y
 }
 
 # gate k: a via on its top or bottom contact, set back from the diffusion
@@ -253,7 +251,6 @@ proc sizes {key} {
     return $size($key)
 }
 
-load chargeamp
 
 # Vias from every stripe to its net's metal2 line, then the lines. items: {device stripe-nets}
 # pairs; lines: net and height above the row centre. Returns each line's {y x1 x2}.
@@ -300,12 +297,12 @@ proc rowabove {level model width fingers} {
     return [snap5 [expr {$level + $rowgap + double($width) / $fingers / 2.0 + $reach}]]
 }
 
-# A switch column: NMOS below, PMOS above in the nwell, both bare (the stripes of its two
-# nets interleave, and metal1 on them would add to the capacitance across the switch),
-# stripes alternating between the
-# nets of even and odd stripes (nets: n-even n-odd p-even p-odd), each net on its own
-# metal2 line. The NMOS bottom contacts sit at y, the PMOS bottom contacts 1 um above well.
-# Gates: NMOS on its bottom bar, PMOS on its top bar; both bars leave a via on finger 0.
+# A switch column: NMOS below, PMOS above in the nwell, stripes alternating between the nets
+# of even and odd stripes (nets: n-even n-odd p-even p-odd), each net on its own metal2 line.
+# The NMOS bottom contacts sit at y, the PMOS bottom contacts 1 um above well. Gates: NMOS on
+# its bottom bar, PMOS on its top bar, each read at finger 0. Both devices are bare, because
+# the two nets' stripes interleave and metal1 on them would add to the capacitance across
+# the switch (4 fF of a reset switch).
 proc column {prefix nmodel nspec pmodel pspec nets x y well} {
     lassign $nspec nw nl nn
     lassign $pspec pw pl pn
@@ -375,6 +372,8 @@ proc islandrow {prefix model width length letters y} {
     }
     return $devices
 }
+
+load chargeamp
 
 #---------------------------------------------------------------- capacitor array
 # Each letter is one 0.5 pF unit: F Cf, P and N the Ci pair on elp and eln, Q and R the
