@@ -13,13 +13,21 @@ array set size {
     icm_tail   {15  1    2}
     icm_mirror {60  1    6}
     icm_cas    {60  0.5  6}
-    mid_n      {16  0.15 4}
-    mid_p      {32  0.35 8}
+    reset_n    {16  0.15 4}
+    reset_p    {32  0.35 8}
+    cf_reset_n {16  0.15 4}
+    cf_reset_p {32  0.35 8}
     drive_n    {20  0.15 4}
     drive_p    {60  0.35 12}
     small_n    {4   0.15 1}
     small_p    {8   0.35 1}
 }
+
+# device models
+set nmos sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pmos sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # capacitor units (side in um): 0.5 pF in the main array, 100 fF in the CMFB group
 set unit_main 15.65
@@ -398,16 +406,18 @@ set unit [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_main l $unit_main ccov $cap
 lassign [extent $unit] ux1 uy1 ux2 uy2
 set unit_width [expr {$ux2 - $ux1}]
 set unit_height [expr {$uy2 - $uy1}]
-# from the generator's layout: the top plate's centre and half side (metal4 over the cap
-# contact), and the bottom plate's metal4 contact strip
+# From the generator's layout: the cap's centre, the half height and half width of the
+# top plate's metal4 (over the contact strip), and the bottom plate's metal4 contact strip.
 set cap_x [expr {$ux1 + 0.2 + $unit_main / 2.0}]
 set cap_half [expr {$unit_main / 2.0 - 0.195}]
 set cap_side [expr {($unit_main - 0.4) * $cap_contact / 200.0 + 0.005}]
 set strip_x [expr {$ux2 - 0.26}]
+if {abs($cap_side - [snap5 $cap_side]) > 1e-6} {
+    error "the top-plate contact of the $unit_main um unit is off the grid: choose another cap_contact"
+}
 
 # Spines in the middle gap, from their lowest track up: bottom plates on metal3, top plates
-# on metal5. Metal3 keeps
-# 1.34 um from any other cap (capm.11), which sets the gap.
+# on metal5. Metal3 keeps 1.34 um from any other cap (capm.11), which sets the gap.
 array set spine3 {vss -3.0 on -1.8 icm -0.6 cdrv 0.6 op 1.8}
 array set spine5 {elp -3.6 vcm 0 eln 3.6}
 set array_gap 10.0
@@ -543,40 +553,43 @@ foreach net [array names spine5] {
 #---------------------------------------------------------------- supply rails
 # vss and vdd rails (metal3) on both sides, outside the widest row (the folding sources)
 lassign [sizes ota_fold] w l n
-set fold_width [fetwidth sky130_fd_pr__pfet_01v8 [expr {double($w) / $n * (2 * $n + 2)}] $l [expr {2 * $n + 2}]]
+set fold_width [fetwidth $pmos [expr {double($w) / $n * (2 * $n + 2)}] $l [expr {2 * $n + 2}]]
+# the CMFB: sixteen switch columns, a sensing capacitor pair at each end
 lassign [extent [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb ccov $cap_contact_cmfb]] cx1 cy1 cx2 cy2
-set small_width [expr {max([fetwidth sky130_fd_pr__nfet_01v8_lvt {*}[sizes small_n]], [fetwidth sky130_fd_pr__pfet_01v8_lvt {*}[sizes small_p]])}]
-set cm_row_x [expr {8 * ($small_width + 2 * 0.6 + 1.0) + 1.5 + 1.0 + 2 * ($cx2 - $cx1) + 2.0}]
+set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
+set cm_pitch [expr {$small_width + 2 * 0.6 + 1.0}]
+set bank_half [expr {8 * $cm_pitch + 1.5}]
+set cm_row_x [expr {$bank_half + 1.0 + 2 * ($cx2 - $cx1) + 2.0}]
 set x_rail [snap5 [expr {max($fold_width / 2.0 + 9.0, $cm_row_x + 4.0)}]]
 
 #---------------------------------------------------------------- reset and drive switches
-# xs2 (vcm to elp) and xs1 (eln to op) mirrored about the axis, the drive split in two
-# halves beside the icm reset on the axis
-set nmos sky130_fd_pr__nfet_01v8
-set nlvt sky130_fd_pr__nfet_01v8_lvt
-set pmos sky130_fd_pr__pfet_01v8
-set plvt sky130_fd_pr__pfet_01v8_lvt
+# xs2 (vcm to elp) and xs1 (eln to op, the Cf reset) mirrored about the axis, the drive split
+# in two halves beside the icm reset on the axis
 
 lassign [sizes drive_n] w l n
 set drive_n [list [expr {$w / 2.0}] $l [expr {$n / 2}]]
 lassign [sizes drive_p] w l n
 set drive_p [list [expr {$w / 2.0}] $l [expr {$n / 2}]]
-set mid_width [expr {max([fetwidth $nlvt {*}[sizes mid_n]], [fetwidth $plvt {*}[sizes mid_p]])}]
+set reset_width [expr {max([fetwidth $nlvt {*}[sizes reset_n]], [fetwidth $plvt {*}[sizes reset_p]])}]
+set cf_reset_width [expr {max([fetwidth $nlvt {*}[sizes cf_reset_n]], [fetwidth $plvt {*}[sizes cf_reset_p]])}]
 set drive_width [expr {max([fetwidth $nlvt {*}$drive_n], [fetwidth $plvt {*}$drive_p])}]
 # each column keeps 0.6 um to its risers and 2 um to the next column's
-set x_drive [expr {$mid_width / 2.0 + $drive_width / 2.0 + 2 * 0.6 + 2.0}]
-set x_reset [expr {$x_drive + $drive_width / 2.0 + $mid_width / 2.0 + 2 * 0.6 + 2.0}]
+set x_drive [expr {$reset_width / 2.0 + $drive_width / 2.0 + 2 * 0.6 + 2.0}]
+set x_reset [expr {$x_drive + $drive_width / 2.0 + max($reset_width, $cf_reset_width) / 2.0 + 2 * 0.6 + 2.0}]
 
 set switch_base [snap5 [expr {$channel_top + 3.5}]]
-set nheight [expr {max([fetheight $nlvt {*}[sizes mid_n]], [fetheight $nlvt {*}$drive_n])}]
+set nheight 0
+foreach spec [list [sizes reset_n] [sizes cf_reset_n] $drive_n] {
+    set nheight [expr {max($nheight, [fetheight $nlvt {*}$spec])}]
+}
 set switch_well [snap5 [expr {$switch_base + $nheight + 1.0}]]
 
 set columns_switch [list \
-    xs2 [expr {-$x_reset}] [sizes mid_n] [sizes mid_p] {vcm elp vcm elp} \
+    xs2 [expr {-$x_reset}] [sizes reset_n] [sizes reset_p] {vcm elp vcm elp} \
     xdl [expr {-$x_drive}] $drive_n $drive_p {vrefl cdrv vrefh cdrv} \
-    xsi 0 [sizes mid_n] [sizes mid_p] {vcm icm vcm icm} \
+    xsi 0 [sizes reset_n] [sizes reset_p] {vcm icm vcm icm} \
     xdr $x_drive $drive_n $drive_p {vrefl cdrv vrefh cdrv} \
-    xs1 $x_reset [sizes mid_n] [sizes mid_p] {eln op eln op}]
+    xs1 $x_reset [sizes cf_reset_n] [sizes cf_reset_p] {eln op eln op}]
 set switch_top $switch_well
 foreach {name x nspec pspec nets} $columns_switch {
     set col($name) [column $name $nlvt $nspec $plvt $pspec $nets $x $switch_base $switch_well]
@@ -641,7 +654,11 @@ set f [expr {double($w) / $n}]
 lassign [pairrow $n icm mir common] pair_letters pair_nets
 set pair_count [llength $pair_letters]
 set pair_width [fetwidth $nlvt [expr {$f * $pair_count}] $l $pair_count]
+# the pairs sit just outside the icm reset's risers, their tail risers clear of the input risers
 set x_pair [snap5 [expr {abs($riser_x(xsi,a)) + 1.2 + $pair_width / 2.0}]]
+if {abs($x_pair - abs($riser_x(xs2,b))) < 0.8} {
+    set x_pair [expr {$x_pair + 1.0}]
+}
 
 # tails
 set icm_tap0 [expr {$y_exc_p + 2.6}]
@@ -665,7 +682,6 @@ foreach side {-1 1} name {taila tailb} {
 set tail_lines [straps $items [dict create vss [expr {-$f / 4}] taila [expr {$f / 4}] tailb [expr {$f / 4}]]]
 reach $tail_lines vss -$x_rail
 reach $tail_lines vss $x_rail
-vwire m3 -$x_rail [lindex [dict get $tail_lines vss] 0] $rail_bottom
 set y_vbn_icm [gv $icm_tail(taila) 1 top]
 gv $icm_tail(tailb) 1 top
 hwire m2 $y_vbn_icm [lindex [dict get $icm_tail(taila) gates] 1] $x_bias_vbn 0.32
@@ -698,14 +714,13 @@ foreach side {-1 1} tail {taila tailb} {
 }
 
 # inputs from the reset switches' risers, vcm on the bottom contacts
-set gates [dict get $icm_pair(elp) gates]
-hwire m2 $y_in(elp) $riser_x(xs2,b) [lindex $gates end-1] 0.32
-v23 $riser_x(xs2,b) $y_in(elp)
-vwire m3 $riser_x(xs2,b) $line(elp) $y_in(elp)
-set gates [dict get $icm_pair(eln) gates]
-hwire m2 $y_in(eln) [lindex $gates 1] $riser_x(xs1,a) 0.32
-v23 $riser_x(xs1,a) $y_in(eln)
-vwire m3 $riser_x(xs1,a) $line(eln) $y_in(eln)
+foreach input {elp eln} x [list $riser_x(xs2,b) $riser_x(xs1,a)] {
+    set gates [dict get $icm_pair($input) gates]
+    hwire m2 $y_in($input) [lindex $gates 1] [lindex $gates end-1] 0.32
+    hwire m2 $y_in($input) $x [lindex $gates 1] 0.32
+    v23 $x $y_in($input)
+    vwire m3 $x $line($input) $y_in($input)
+}
 hwire m2 $y_vcm_icm [lindex [dict get $icm_pair(elp) gates] 1] [lindex [dict get $icm_pair(eln) gates] end-1] 0.32
 reach [dict create vcm [list $y_vcm_icm 0 0]] vcm $riser_x(xsi,a)
 vwire m3 $riser_x(xsi,a) $line(vcm) $y_vcm_icm
@@ -786,9 +801,7 @@ set x_sink 1.2
 set x_fold 3.6
 set x_cmc -4.8
 set x_vss 8.5
-# outputs and inputs pass beside the switch columns and the CMFB switches
-set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
-set bank_half [expr {8 * ($small_width + 2 * 0.6 + 1.0) + 1.5}]
+# the outputs pass beside the switch columns and the CMFB switches
 set x_out [snap5 [expr {max($switch_x2, $bank_half) + 1.0}]]
 set x_vcm [expr {-$x_out - 4.0}]
 
@@ -939,13 +952,12 @@ foreach {net side} {sinkn -1 sinkp 1} {
 vwire m3 $x_tail [reach $tail_lines tail $x_tail] [reach $in_lines tail $x_tail]
 foreach {net side} {foldn -1 foldp 1} {
     set x [expr {$side * $x_fold}]
-    reach $in_lines $net $x
     reach $pcas_lines $net $x
     vwire m3 $x [reach $in_lines $net $x] [reach $fold_lines $net $x]
 }
 foreach {net side} {on -1 op 1} {
     set x [expr {$side * $x_out}]
-    set y_out_ncas($net) [reach $ncas_lines $net $x]
+    reach $ncas_lines $net $x
     set y_out_pcas($net) [reach $pcas_lines $net $x]
     vwire m3 $x $line($net) $y_out_pcas($net)
     v23 $x $line($net)
@@ -955,9 +967,9 @@ foreach {net side} {on -1 op 1} {
 # Input gates: elp on the top contacts, eln on the bottom contacts, each to the riser that
 # already serves its reset switch and the input CM amplifier, well away from the outputs.
 set gates [dict get $in gates]
-hwire m2 $y_elp $riser_x(xs2,b) [lindex $gates end-1] 0.32
-hwire m2 $y_eln [lindex $gates 1] $riser_x(xs1,a) 0.32
 foreach {net x y} [list elp $riser_x(xs2,b) $y_elp eln $riser_x(xs1,a) $y_eln] {
+    hwire m2 $y [lindex $gates 1] [lindex $gates end-1] 0.32
+    hwire m2 $y $x [lindex $gates 1] 0.32
     v23 $x $y
     vwire m3 $x $line($net) $y
 }
@@ -997,8 +1009,6 @@ set cm_cells {
     b2 topb2 botb2 {xsb2 on 2 xsb6 vcm 1} {xsb4 cmc 2 xsb8 vbn 1}
     a2 topa2 bota2 {xsa2 on 1 xsa6 vcm 2} {xsa4 cmc 1 xsa8 vbn 2}
 }
-set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
-set cm_pitch [expr {$small_width + 2 * 0.6 + 1.0}]
 set cm_well [snap5 [expr {$cm_base + [fetheight $nlvt {*}[sizes small_n]] + 1.0}]]
 set y_ph(1) [expr {$cm_base - 0.8}]
 set y_ph(2) [expr {$cm_base - 1.6}]
@@ -1030,8 +1040,8 @@ set y_phb(2) [expr {$cm_top + 1.6}]
 set y_node(top) [snap5 [expr {$cm_top + 4.2}]]
 set y_node(bottom) [expr {$y_node(top) + 0.9}]
 
+set cm_risers {}
 foreach {cell top bottom tops bottoms} $cm_cells {
-    set cm_risers($cell) {}
     foreach {name ext phase} [concat $tops $bottoms] {
         lassign $cm_col($name) c ext node phase side
         set left [expr {[dict get $c x1] - 0.6}]
@@ -1047,13 +1057,13 @@ foreach {cell top bottom tops bottoms} $cm_cells {
         riser [dict get $c p,lines] $node $xn $y_node($level)
         v23 $xn $y_node($level)
         lappend node_x($node) $xn
-        lappend cm_risers($cell) [list $xn $y_node($level)]
+        lappend cm_risers [list $xn $y_node($level) $node]
         gatedrop [dict get $c ngate] $y_ph($phase)
         gatedrop [dict get $c pgate] $y_phb($phase)
     }
 }
-set bank_x1 [expr {-8 * $cm_pitch - 1.5}]
-set bank_x2 [expr {8 * $cm_pitch + 1.5}]
+set bank_x1 -$bank_half
+set bank_x2 $bank_half
 foreach phase {1 2} {
     hwire m2 $y_ph($phase) [expr {$bank_x1 - 3.0}] $bank_x2 0.4
     hwire m2 $y_phb($phase) [expr {$bank_x1 - 3.0}] $bank_x2 0.4
@@ -1062,14 +1072,17 @@ rect nwell [expr {$bank_x1 - 1.0}] $cm_well [expr {$bank_x2 + 1.0}] [expr {$cm_t
 tapline p $bank_x1 $bank_x2 [expr {$cm_base - 2.4}]
 tapline n $bank_x1 $bank_x2 [expr {$cm_top + 2.4}]
 
-# A capacitor's metal4 drop ends in a via to its metal2 line, moved along the line to clear the
-# metal3 risers (x and top end) that pass through it on their way to higher lines.
-proc capdrop {x y risers} {
+# A capacitor's metal4 drop ends in a via to its metal2 line, moved along the line to clear
+# the metal3 risers (x, top end and net) that pass it on their way to higher lines or end
+# beside it on the same line.
+proc capdrop {x y net risers} {
     foreach step {0 0.9 -0.9 1.5 -1.5} {
         set clear 1
         foreach riser $risers {
-            lassign $riser rx ry
-            if {$ry > $y + 0.1 && abs($rx - $x - $step) < 0.8} {set clear 0}
+            lassign $riser rx ry rnet
+            set gap [expr {abs($rx - $x - $step)}]
+            set crossing [expr {$ry > $y + 0.1 || (abs($ry - $y) < 0.1 && ($rnet ne $net || $gap > 0.05))}]
+            if {$crossing && $gap < 0.8} {set clear 0}
         }
         if {$clear} {
             hwire m4 $y $x [expr {$x + $step}] 0.5
@@ -1103,9 +1116,9 @@ foreach {cell top bottom tops bottoms} $cm_cells {
     set x [snap5 [expr {($i - 1.5) * 4 * $cm_pitch}]]
     lassign [cmcap cm_cap_$cell $x $side] xs ys xt yt
     vwire m4 $xs $ys $y_node(top) 0.4
-    lappend node_x($top) [capdrop $xs $y_node(top) $cm_risers($cell)]
+    lappend node_x($top) [capdrop $xs $y_node(top) $top $cm_risers]
     vwire m4 $xt [expr {$yt - 0.25}] $y_node(bottom) 0.5
-    lappend node_x($bottom) [capdrop $xt $y_node(bottom) $cm_risers($cell)]
+    lappend node_x($bottom) [capdrop $xt $y_node(bottom) $bottom $cm_risers]
     incr i
 }
 foreach {cell top bottom tops bottoms} $cm_cells {
@@ -1116,16 +1129,16 @@ foreach {cell top bottom tops bottoms} $cm_cells {
 }
 
 # sensing capacitors at the ends, straight down to the amplifier's channel
-set passing [list [list $x_out $line1(op)] [list -$x_out $line1(on)] [list $x_vcm $line1(vcm)] \
-    [list $x_bias_vbn $line1(vbn)] [list $x_cmc $line1(cmc)]]
+set passing [list [list $x_out $line1(op) op] [list -$x_out $line1(on) on] [list $x_vcm $line1(vcm) vcm] \
+    [list $x_bias_vbn $line1(vbn) vbn] [list $x_cmc $line1(cmc) cmc]]
 set cm_unit_pitch [expr {$cx2 - $cx1 + 2.0}]
 foreach {name output k side} {cm_sense_op1 op 1 -1 cm_sense_on1 on 0 -1 cm_sense_on2 on 0 1 cm_sense_op2 op 1 1} {
     set x [snap5 [expr {$side * ($bank_x2 + 1.0 + $k * $cm_unit_pitch - $cx1)}]]
     lassign [cmcap $name $x $side] xs ys xt yt
     vwire m4 $xs $ys $line1($output) 0.4
-    lappend cm_x1($output) [capdrop $xs $line1($output) $passing]
+    lappend cm_x1($output) [capdrop $xs $line1($output) $output $passing]
     vwire m4 $xt [expr {$yt - 0.25}] $line1(cmc) 0.5
-    lappend cm_x1(cmc) [capdrop $xt $line1(cmc) $passing]
+    lappend cm_x1(cmc) [capdrop $xt $line1(cmc) cmc $passing]
 }
 set cm_cells_top [expr {$cm_cap_y + $cy2}]
 
