@@ -1194,6 +1194,7 @@ hwire m2 $y_exc_p [expr {$x_edge + 1.0}] $x_exc_end 0.4
 v23 [expr {$x_edge + 1.0}] $y_exc_n
 v23 [expr {$x_edge + 1.0}] $y_exc_p
 vwire m3 [expr {$x_edge + 1.0}] $y_exc_n $y_exc_p
+# excb has no device in this cell, only its labelled stub
 hwire m2 [expr {$y_exc_n - 0.8}] $x_edge [expr {$x_edge + 2.0}] 0.4
 hwire m4 $y_ref(vrefl) $x_edge [expr {[dict get $col(xdr) x1] - 0.6}] 0.5
 hwire m4 $y_ref(vrefh) $x_edge [expr {[dict get $col(xdr) x1] - 0.6}] 0.5
