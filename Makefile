@@ -33,12 +33,12 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
 
-# the channel at one corner: sensitivity and power
-channel:
+# the channel at one corner, with the drawn charge amplifier: sensitivity and power
+channel: layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches once at the crossings; the figures are kept in doc/crossings.txt
