@@ -3,8 +3,11 @@
 SIGNOFF := signoff
 CONFIG := signoff/mekchop.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff channel bench plots crossings mismatch clean
+.PHONY: test tcl-tests signoff layout extract layout-plot channel bench plots crossings mismatch clean
 
 # README's test command: post-processor tests, then the whole sign-off, then what is still open
 test: tcl-tests signoff
@@ -14,15 +17,34 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff:
+signoff: extract
+	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# the channel at one corner: sensitivity and power
-channel:
+# The drawn charge amplifier; the script writes build/layout/chargeamp.gds. Magic exits 0
+# after a script error, so the GDS is removed first and its absence is the failure.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/chargeamp.gds
+	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction through signoff, then every group of parallel fingers as one device
+extract: layout
+	@rm -f build/extracted/chargeamp.spice build/layout/chargeamp.spice
+	$(SIGNOFF) extract layout/extract.toml chargeamp
+	tclsh scripts/fingers.tcl build/extracted/chargeamp.spice build/layout/chargeamp.spice
+
+# the README's picture of the drawn cell (KLayout's Python module)
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
+
+# the channel at one corner, with the drawn charge amplifier: sensitivity and power
+channel: extract
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches once at the crossings; the figures are kept in doc/crossings.txt
@@ -42,7 +64,7 @@ crossings:
 
 # the supply bench's 30 mismatch samples at the two outer corners, outside CI; kept in doc/mismatch.txt
 MISMATCH_CORNERS := ss_cold ff_hot
-mismatch:
+mismatch: extract
 	@mkdir -p build/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
 		rm -f build/signoff/mekchop.sim.supply/spec/table.md; \
