@@ -44,4 +44,4 @@ At the settling bench's default tolerances these figures are not trustworthy. Th
 
 ## Gate load
 
-Compared with the old gates, rst now carries 2.7 times the gate charge and rstb 1.45 times. The phasegen timing bench's loads were raised to 350 and 560 fF to match. Its smallest gap between the reset opening and the excitation is 2.80 ns at ff, 1.62 V, 85 C, against a 2 ns minimum (it was 3.45 ns). The comments on phasegen's reset drivers still give the old 130 and 370 fF.
+Compared with the old gates, rst now carries 2.7 times the gate charge and rstb 1.45 times. The phasegen timing bench's loads were raised to 350 and 560 fF to match. Its smallest gap between the reset opening and the excitation is 2.80 ns at ff, 1.62 V, 85 C, against a 2 ns minimum (it was 3.45 ns).
