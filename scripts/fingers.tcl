@@ -7,7 +7,10 @@
 # line is copied as it is.
 source [file join [file dirname [info script]] figures.tcl]
 
-namespace eval fingers {}
+# Magic writes a long perimeter with a scale suffix (ps=1.98842k).
+namespace eval fingers {
+    variable scale {{} 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
 
 # {name nets model parameters} of a MOSFET line, or {} for any other line
 proc fingers::mosfet {line} {
@@ -21,10 +24,11 @@ proc fingers::mosfet {line} {
     }
     set parameters [dict create]
     foreach word [lrange $words 6 end] {
-        if {![regexp {^([a-z]+)=(\S+)$} [string tolower $word] -> key value] || ![string is double -strict $value]} {
+        if {![regexp {^([a-z]+)=(\S+?)(meg|[tgkmunpf])?$} [string tolower $word] -> key value suffix] \
+            || ![string is double -strict $value]} {
             error "not a parameter: $word in: $line"
         }
-        dict set parameters $key $value
+        dict set parameters $key [expr {$value * [dict get $fingers::scale $suffix]}]
     }
     foreach key {w l} {
         if {![dict exists $parameters $key]} {
