@@ -88,9 +88,21 @@ xson on 0 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 * DC levels of the floating nodes
 * The clocked circuit sets them each half: the reset ties the inputs to vcm and op to in-, and the
-* refresh holds vcm - vbn across the CMFB's sensing capacitors. Here 1 Gohm paths do it.
-rdcp icm elp 1g
-rdcn icm eln 1g
-rdcf op eln 1g
-bcmref cmref 0 v = (v(op) + v(on))/2 - v(vcm) + v(vbn)
-rdcc cmref cmc 1g
+* refresh holds vcm - vbn across the CMFB's sensing capacitors. Here 1 Mohm paths behind 1 MH
+* chokes do it, open over the whole AC range. Plain 1 Gohm paths let the operating point drift
+* on pA of leakage and often failed to converge once the input CM loop had 48 dB of gain.
+ldcp icm dcp 1meg
+rdcp dcp elp 1meg
+ldcn icm dcn 1meg
+rdcn dcn eln 1meg
+ldcf optap dcf 1meg
+rdcf dcf eln 1meg
+bcmref cmref 0 v = (v(op) + v(on))/2 - v(vcm) + v(vbn) + v(cmshift)
+ldcc cmref dcc 1meg
+rdcc dcc cmc 1meg
+.nodeset v(elp)={vcm} v(eln)={vcm} v(icm)={vcm} v(op)={vcm} v(on)={vcm}
+.option itl1=1000
+
+* output levels for the headroom bench, 0 V elsewhere
+vshift op optap dc 0
+vcmshift cmshift 0 dc 0
