@@ -14,4 +14,8 @@ The settling bench with the OTA's inner nodes saved (same crossing, end of the s
 
 ## Fix
 
-Not taken yet; the case is listed in signoff/pending. The ways open are a smaller drop on the folding sources (a wider source device with the bias re-ratioed, since the drop now sits 95 mV above saturation at this crossing) or an output common mode a little below 0.9 V so that the two sides share the 0.1 V of slack that the NMOS side has. Each of them moves the supply rejection at ff_hot, which has the least margin of the rows (62.3 dB), so the fix needs the supply bench at every corner.
+Not taken yet; the row nonlinearity_fast_low_supply is listed in signoff/pending. The headroom bench (bench/headroom.sp, the OTA with its outputs forced to +-0.41 V about vcm) shows the case on the current netlists at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e): the PMOS cascode of the high output is 50.7 mV inside triode, with 131 mV of saturation voltage, the folding source 153 mV, and the differential loop gain at that swing is 13.7 dB against 40 dB.
+
+### First attempt, not taken
+
+A rebudgeted stack was tried on a branch: the folding sources 1320/0.5 with 66 fingers at 110 uA, the PMOS cascodes 320/1, the NMOS cascodes 160/1, the output branch at 20 uA instead of 40, the input pair 360/0.5 at 90 uA, the bias units re-ratioed to match with a 9.4 kohm pcascode resistor, and a cascoded input CM amplifier. On the schematic it met this row (0.107 %), kept every output device 42 mV or more out of triode at full swing with 39.3 dB of loop gain at this crossing and 45 dB or more elsewhere, and raised the input CM loop to 48 dB (offset at ff_hot 0.08 mV instead of 2.96 mV). It was not taken, because the supply bench at ff_hot read 58.0 dB on it (supply bench from the worst divide-by-four state, schematic), where the current netlists read 60.2 dB, and the supply row must not fall. A trace of the 20 kHz line at the end of each half (op - on times the excitation's sign), on an earlier version of the attempt with a 10 uA output branch (57.8 dB), put 26 uV in op - on and only 0.6 uV in the inputs' common mode, so the line comes from the output side of the amplifier, not from the input CM residue. The next attempt starts from that trace.
