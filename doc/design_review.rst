@@ -106,3 +106,77 @@ are no row's, so CI does not run them: their figures come from
        nonlinearity 0.115 %, met; at ff, 1.62 V, 85 C with cap low the high output leaves
        88 mV on the PMOS cascode and the nonlinearity is 0.794 %, missed and listed in
        signoff/pending (doc/notes/headroom-ff-low-supply.md).
+
+Second review: the first channel
+================================
+
+A second review read the first channel's figures against the specification and the plan,
+and asked for the repairs below. Figures name their run. "Schematic" and "extracted" say
+whether the charge amplifier was simulated from its netlist or from its drawn layout; the
+other blocks are schematics in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run here, and its result
+   * - 10
+     - Output headroom at ff, 1.62 V, 85 C with low passives: the PMOS cascode of the high
+       output leaves saturation at +0.41 V, and the nonlinearity is 0.794 %.
+     - serious
+     - None taken yet. A rebudgeted output stack met the row but lowered the supply
+       rejection at ff_hot, so it was set aside.
+     - Headroom bench at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e):
+       PMOS cascode 50.7 mV inside triode, loop gain at full swing 13.7 dB. The attempt read
+       0.107 % on the linearity bench and 58.0 dB on the supply bench at ff_hot
+       (doc/notes/headroom-ff-low-supply.md). The row nonlinearity_fast_low_supply is
+       listed in signoff/pending.
+   * - 11
+     - The in+ reset was slower than the amplifier branch, so its residue followed vdd.
+     - serious
+     - The in+ and icm resets are 48/0.15 and 48/0.4 um (NMOS and PMOS), the Cf reset
+       32/0.15 and 32/0.45 um, each its own subcircuit.
+     - Switches bench at ss_cold: 0.592 kohm worst (was 0.771). Settling bench at
+       reltol = 1e-5: 0.01 to 0.21 uV of residue at every corner and crossing, 0.13 uV at
+       45 % duty (doc/notes/reset-switch-leakage.md). The supply bench at 45 % duty has not
+       been run, so the reset's share of the line is not shown yet (signoff/pending).
+   * - 12
+     - The worst mismatch sample missed the supply row at ff_hot, through a path not traced.
+     - serious
+     - None yet. The supply bench was found to depend on the divide-by-four's power-up
+       state and now starts in the worst one (doc/notes/simulation-rate.md).
+     - See the supply rows in the README. ``make mismatch`` exists but has not been run on
+       the current netlists (signoff/pending).
+   * - 13
+     - CI did not reach the 200 CPU-minute budget, and the supply figure looked unconverged.
+     - serious
+     - Supply bench from power-up, offset and line over the same five periods through a
+       Hann window, 50 ns maximum step, divide-by-four started in its worst state.
+     - In each start state the line agrees within 0.5 dB between reltol = 1e-5 and 1e-6,
+       and in the worst state also at 1e-4 (doc/notes/simulation-rate.md). Side by side at
+       ff_hot the bench costs 0.74 of the earlier one, short of the half aimed at.
+   * - 14
+     - Leakage across the signal has the sign of S, so the demodulator keeps it.
+     - serious
+     - Wells on vdd, longer PMOS in the resets.
+     - Switches bench at 85 C, 1.62 and 1.98 V, S and 2S across in both polarities: at most
+       91 pA (Cf reset), 229 pA (samplers) and 348 pA (in+ and icm resets), against 300,
+       300 and 1000 pA (doc/notes/reset-switch-leakage.md).
+   * - 15
+     - The input CM loop had 22 to 23 dB of gain, and its residue of the cap corners' e·Vp
+       lands twice in op - on as an offset that moves with vdd.
+     - serious
+     - None taken yet; the cascoded amplifier of the headroom attempt reached 48 dB and was
+       set aside with it.
+     - Loop bench at tt (signoff sim, schematic, commit a3aa38e): 22.9 dB. Offset at ff_hot
+       2.96 mV on the supply bench (schematic, commit 86af8cd). Listed in signoff/pending.
+   * - 16
+     - The OTA sits in unity feedback through the reset switch during the reset, a loop no
+       bench showed.
+     - minor
+     - The loop bench prints it (reset_pm_deg).
+     - Loop bench at tt: 74.2 degrees (signoff sim, schematic, commit a3aa38e).
