@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff layout extract layout-plot channel bench plots crossings mismatch clean
+.PHONY: test tcl-tests signoff layout layout-plot channel bench plots crossings mismatch clean
 
 # README's test command: post-processor tests, then the whole sign-off, then what is still open
 test: tcl-tests signoff
@@ -17,7 +17,7 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff: extract
+signoff: layout
 	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -29,22 +29,16 @@ layout:
 	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
 
-# Magic's extraction through signoff, then every group of parallel fingers as one device
-extract: layout
-	@rm -f build/extracted/chargeamp.spice build/layout/chargeamp.spice
-	$(SIGNOFF) extract layout/extract.toml chargeamp
-	tclsh scripts/fingers.tcl build/extracted/chargeamp.spice build/layout/chargeamp.spice
-
 # the README's picture of the drawn cell (KLayout's Python module)
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
 
 # the channel at one corner, with the drawn charge amplifier: sensitivity and power
-channel: extract
+channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench: extract
+bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches once at the crossings; the figures are kept in doc/crossings.txt
@@ -64,7 +58,7 @@ crossings:
 
 # the supply bench's 30 mismatch samples at the two outer corners, outside CI; kept in doc/mismatch.txt
 MISMATCH_CORNERS := ss_cold ff_hot
-mismatch: extract
+mismatch:
 	@mkdir -p build/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
 		rm -f build/signoff/mekchop.sim.supply/spec/table.md; \

@@ -71,13 +71,17 @@ The charge amplifier cell is drawn by one Magic script, layout/chargeamp.tcl, fr
 device generators; `make layout` writes build/layout/chargeamp.gds. It holds the 0.5 pF units of
 Cf, the Ci pair, the cancellation pair and the dummy load on on in one common-centroid array (8 by 4
 units in a ring of dummies), and the transistors above it: the reset and drive switches, the
-input CM amplifier, the OTA and the CMFB. The cell is 52,600 um² and passes DRC (the kit's KLayout
-deck and Magic's full rules) and LVS (`signoff run signoff/chargeamp.toml --only drawn`).
+input CM amplifier, the OTA and the CMFB. The cell is 53,565 um² and passes DRC (the kit's KLayout
+deck and Magic's full rules) and LVS in `signoff run signoff/chargeamp.toml`, which also simulates
+the channel with the extracted cell and catches the planted layout fault (Cf's bottom plates on
+the wrong output).
 
-With the cell extracted, the channel reads 195.45 mV per +100 fF at tt, 173.69 mV at ss_cold and
-221.13 mV at ff_hot (schematic: 197.96, 175.34 and 224.13 mV). The configuration's sensitivity
-row stays open until the other blocks are drawn (`signoff/pending`). doc/notes/layout-*.md
-describe what the first extraction showed and how the layout was changed.
+`signoff run signoff/chargeamp.toml` simulates the channel with the cell extracted by Magic
+(capacitance only), every finger a device of its own. The channel's own rows in
+signoff/mekchop.toml still run on the schematic of the charge amplifier: the extraction runs the
+channel bench 1.8 times slower, and a faster netlist with the fingers merged failed the drift row
+at one point (doc/notes/extracted-core-rows.md). This is listed in signoff/pending.
+doc/notes/layout-*.md describe what the first extraction showed and how the layout was changed.
 
 ![Charge amplifier layout](doc/plots/chargeamp_layout.png)
 
@@ -95,8 +99,9 @@ Every test: the post-processors' own tests, then `signoff run` on each configura
 
     make test
 
-The project needs ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Tcl 8.6 with tcllib,
-GNU make and `signoff`, the sign-off command installed on this kind of machine. Only a run
+The project needs ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Magic (which draws the charge
+amplifier and, under signoff, extracts it), KLayout (signoff's DRC), Tcl 8.6 with tcllib, GNU make and
+`signoff`, the sign-off command installed on this kind of machine. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`, which `make test` prints at its end.
 

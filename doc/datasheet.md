@@ -58,8 +58,15 @@ and the post-processor folds the sampled parts (scripts/noise.tcl).
 
 The sensor's rest capacitance should be close to 5 pF a side, because the cancellation pair
 removes that much baseline charge. A difference e between the two leaves a common-mode charge
-that the input loop absorbs on its 2 pF Ci pair; the gain does not depend on it, but each pF of
-e moves the icm node by about 0.25 V, so e should stay within about +-1 pF.
+e·Vp on both inputs every half, which the input CM loop pushes onto its 2 pF Ci pair, so each pF
+of e moves the icm node by about 0.25 V. The gain hardly moves, but the loop's finite gain leaves
+part of that charge on the inputs with the sign of the excitation, and the demodulator keeps it
+as offset. With a sensor of 5.5 pF a side (e = +0.5 pF) the channel at tt reads 2.44 mV at zero
+input and 197.21 mV per +100 fF (channel bench with --at rest=5.5e-12, schematic, commit
+8b6c3af), where the same bench at 5 pF read -0.03 mV and 197.68 mV on commit 4883231, whose
+resets were smaller. So e should stay within a few tenths of a pF
+where the offset matters; the input CM loop's gain is listed as unmet in signoff/pending, and a
+higher gain would shrink this offset in proportion.
 
 The output is a passive filter with a source resistance of about 1.4 Mohm, so it must drive a
 capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler

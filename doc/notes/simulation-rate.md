@@ -49,7 +49,7 @@ The supply and fold benches keep a 10 ns step under gear at reltol = 1e-4: the s
 
 ## Supply bench: the divide-by-four's power-up state
 
-The supply bench at ff_hot read 62.16 dB at gear reltol = 1e-4 and 71.65 dB at 1e-5 on another machine, which looked like a line that the integrator had not resolved. Runs of the supply deck at ff_hot on commit a674c37 (ngspice directly on signoff's flattened deck, tone from power-up, 280 us, line over four periods from 80 us) show that the two runs started the channel in different states:
+The supply bench at ff_hot read 62.16 dB at gear reltol = 1e-4 and 71.65 dB at 1e-5 on another machine, which looked like a line that the integrator had not resolved. Runs of the supply deck at ff_hot on commit a674c37 (ngspice directly on signoff's flattened deck, with only num_threads set in its start-up file, tone from power-up, 280 us, line over four periods from 80 us) show that the two runs started the channel in different states:
 
 | start | integration | 20 kHz line | time for 280 us |
 |---|---|---|---|
@@ -80,3 +80,5 @@ The tone now runs from power-up, and both figures come from the same five period
 | trap, reltol = 1e-4, trtol = 1 | 13.7 uV | 361 s |
 
 Trapezoidal integration at 1e-4 is cheaper but 1.5 dB off. About 800 of the 1000 time points of each 2 us period fall within a few ns of the clock edges, where the phase generator's logic switches in tens of picoseconds, so the maximum step and the window's length are the only levers that keep the tolerance. Side by side on this machine (commit 86af8cd plus this bench, ff_hot, both runs started together), the bench of commit c3c5c87 (370 us, 10 ns) took 327 s and this one 241 s, 0.74 of the cost. The aim of half is not met.
+
+These runs used ngspice's defaults where signoff's own start-up file also sets ngbehavior=hsa and numdgt=10. The same deck read 60.80 dB that way and 60.22 dB under signoff sim, so the figures of the tables compare with each other but can differ by about 0.6 dB from signoff's. The traces and the checks on single tt samples used signoff's start-up file.
