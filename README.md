@@ -27,42 +27,45 @@ sensors" (IET Science, Measurement and Technology, 2021), Section 3.1.2.
 
 ## Results
 
-Figures of the schematic (before the charge amplifier was drawn), from the CI run of `make test` on
-commit c3c5c87 (.ci/run in a fresh clone with an empty HOME). The limits are the specification's; the full table with every corner is
-`build/signoff/mekchop/spec/table.md` after a run.
+Figures from the CI run of `make test` on commit 2b2f594 (.ci/run in a fresh clone with an empty
+HOME). The channel's rows run on the schematic of every block; the drawn charge amplifier has its
+own configuration, whose sensitivity row runs on the extracted core. The limits are the
+specification's; the full tables are `build/signoff/mekchop/spec/table.md` and
+`build/signoff/chargeamp/spec/table.md` after a run.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| sensitivity per +100 fF | 170 to 230 mV | 197.7 | 175.7 | 223.0 | met |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.16 to 0.37 | -0.44 to 0.06 | -0.17 to 0.18 | met |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.83 to 1.92 | | | met, stretch met |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 74.6 | 78.5 | 62.3 | met |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 62.9 | | | met |
-| nonlinearity over +-360 fF | 0.5 % max | 0.103 | 0.106 | 0.102 | met |
-| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 | 0.99 | 1.53 | met |
-| power from supply and references | 1.6 mW max | 0.644 | (0.446) | (0.929) | met; the row is at tt |
-| differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.4 | 89.3 | 89.6 | met |
-| output CM loop phase margin | 60 deg min | 105.5 | 104.4 | 106.5 | met |
-| input CM loop phase margin | 60 deg min | 94.0 | 93.9 | 94.4 | met |
+| sensitivity per +100 fF, schematic | 170 to 230 mV | 198.0 | 175.4 | 224.3 | met |
+| sensitivity per +100 fF, charge amplifier extracted | 170 to 230 mV | 195.3 | 173.4 | 220.8 | met |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.25 to 0.30 | -0.35 to 0.11 | -0.07 to 0.40 | met |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.62 to 1.43 | | | met, stretch met |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 67.3 | 69.9 | 61.6 | met |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 58.9 | | | missed, 2 of 30 under, pending |
+| nonlinearity over +-360 fF | 0.5 % max | 0.100 | 0.105 | 0.057 | met |
+| the same at ff, 1.62 V, 85 C | 0.5 % max | | | 0.827 | missed, pending |
+| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.26 | 0.98 | 1.54 | met |
+| power from supply and references | 1.6 mW max | 0.644 | | | met; the row is at tt |
+| differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.6 | 89.5 | 89.8 | met |
+| output CM loop phase margin | 60 deg min | 105.8 | 104.8 | 106.9 | met |
+| input CM loop phase margin | 60 deg min | 94.1 | 93.9 | 94.5 | met |
 | bias start-up time after a 10 ms ramp | 50 us max | 0 | 0 | 0 | met |
 | bias reference current at the end of start-up | 1 uA min | 9.99 | 7.56 | 13.18 | met |
 | model sensitivity against the transistors | 2 % max | | | | open: no model yet |
-| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 16.7 | 16.6 | 16.3 | missed, gates nothing |
+| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 15.6 | 15.1 | 14.8 | missed, gates nothing |
 
-The phase generator, switches and settling are checked by block benches that no row uses
-(`make bench BENCH=phasegen_timing`, `switches`, `settling`); their figures are in
-doc/design_review.rst. `make crossings` runs those benches, with bias, loop, start-up, filter and
-linearity, once at four crossings outside CI (ss, 1.62 V, -40 C with high and with low passives;
-ff, 85 C at 1.62 V with low passives and at 1.98 V with high passives); its record of commit c3c5c87 is doc/crossings.txt. There the
-nonlinearity misses at ff, 1.62 V, 85 C with low passives (0.794 %, doc/notes/headroom-ff-low-supply.md).
-The 30 mismatch samples run at ff_hot as well as at tt (signoff sim, outside CI) reject the
-supply tone by 59.06 dB at worst, under the 60 dB limit, which the locked row holds at tt only.
-What is not met or not built yet is listed in `signoff/pending`.
+The supply bench now starts the phase generator's divide-by-four in its worst power-up state
+(doc/notes/simulation-rate.md). The earlier bench let the operating point choose a state and read
+62.9 dB on the worst tt sample of the first cut; on this bench the same row misses
+(doc/notes/supply-line-trace.md). The phase generator, switches and settling are checked by block
+benches that no row uses (`make bench BENCH=switches`, `phasegen_timing`, `settling`, `headroom`);
+their figures are in doc/design_review.rst. doc/crossings.txt is the record of `make crossings` on
+commit c3c5c87 and has not been rerun. What is not met or not built yet is listed in
+`signoff/pending`.
 
 ![Channel output at tt](doc/plots/channel_tt.png)
 
 The plot is generated by `make plots` (gnuplot, Debian's gnuplot-nox, and scripts/plot_channel.gp) from the channel
-bench's output at tt in that CI run; the kicks every 10 us are the hub ADC's 2 pF sampling
+bench's output at tt in the CI run of commit c3c5c87; the kicks every 10 us are the hub ADC's 2 pF sampling
 capacitor connecting to the filter while it settles.
 
 ## Layout
@@ -119,17 +122,12 @@ is listed in `signoff/pending`, which `make test` prints at its end.
 
 ## Simulation rate and CI time
 
-The first channel run took 112 s of one core for the 130 us of the channel bench at tt
-(86 s per 100 us, schematic, `signoff sim signoff/mekchop.toml channel --corner tt`), against
-the plan's 30 s per 100 us. A leaner phase generator, trapezoidal integration and a 25 ns
-maximum step bring the same bench, run alone, to 36.5 s: 28.1 s per 100 us (commit e9dca1e).
-doc/notes/simulation-rate.md has the runs and the settings that were rejected because they
-moved a figure. The supply and fold benches run gear at reltol = 1e-4 with a 10 ns step, because
-a 60 dB tone is a 20 uV line; one supply run of 370 us takes about 5.5 min.
+The channel bench runs at about 28 s of one core per 100 us at tt with trapezoidal integration and
+a 25 ns maximum step (commit e9dca1e). The supply and fold benches run gear at reltol = 1e-4,
+because a 60 dB tone is a 20 uV line. The supply bench now runs 290 us with a 50 ns maximum step
+from a fixed divide-by-four state; side by side at ff_hot it costs 0.74 of the earlier 370 us bench
+(241 against 327 s), short of the half that was aimed at. doc/notes/simulation-rate.md has the
+convergence runs and the settings that were rejected.
 
-The whole `.ci/run` took 30.7 min (1840 s) on this machine's 8 cores (commit c3c5c87, in a
-fresh clone with an empty HOME), 2 % over the 30 minutes aimed at. The supply bench's 33 runs
-(three corners and 30 mismatch samples) took 187 of the 220 CPU minutes of its ngspice runs. That
-bench cannot be shorter: it measures the specification's five tone periods after the 70 us that the
-output needs to settle to its offset (doc/notes/offset-settling.md), so the way down is a faster
-supply run.
+The whole `.ci/run` took 24.8 min on this machine's 8 cores (commit 2b2f594, in a fresh clone with
+an empty HOME), with 177.4 CPU minutes of user and 0.6 of system time (`time bash .ci/run`).

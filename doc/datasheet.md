@@ -19,40 +19,33 @@ two reference pins, never from the supply.
 
 ## Operating figures
 
-Figures of the schematic from the CI run of commit c3c5c87 (the README's results), over the specification's
-corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C,
-res and cap low).
+Figures from the CI run of commit 2b2f594 (the README's results), over the specification's corners:
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
+low). Every figure is the schematic's except the second line, which runs the channel with the
+charge amplifier extracted from its layout.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 197.7 | 175.7 | 223.0 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.16 to 0.37 | -0.44 to 0.06 | -0.17 to 0.18 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -1.83 to 1.92 | | |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 74.6 | 78.5 | 62.3 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 62.9 | | 59.1, unmet |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.103 | 0.106 | 0.102 |
-| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.53 |
-| power from supply and references (mW) | 1.6 max | 0.644 | 0.446 | 0.929 |
-| full-scale output swing of op - on at +360 fF, between halves (V) | | 1.43 | 1.27 | 1.62 |
-| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 16.7 | 16.6 | 16.3 |
+| sensitivity per +100 fF (mV) | 170 to 230 | 198.0 | 175.4 | 224.3 |
+| the same, charge amplifier extracted (mV) | 170 to 230 | 195.3 | 173.4 | 220.8 |
+| sensitivity change over supply and temperature (%) | +-2 | -0.25 to 0.30 | -0.35 to 0.11 | -0.07 to 0.40 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -1.62 to 1.43 | | |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 67.3 | 69.9 | 61.6 |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 58.9, unmet | | |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.100 | 0.105 | 0.057 |
+| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.827, unmet |
+| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.26 | 0.98 | 1.54 |
+| power from supply and references (mW) | 1.6 max | 0.644 | | |
+| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 15.6 | 15.1 | 14.8 |
 
-At the crossings of `make crossings` (doc/crossings.txt, schematic) the nonlinearity is 0.072 to
-0.115 % except at ff, 1.62 V, 85 C with low passives, where it is 0.794 %, over the 0.5 % limit:
-there the positive output's top of +0.41 V leaves the OTA's PMOS cascode too little voltage, and
-the outer 90 fF steps at +-360 fF come out 5 % short. The same measure over levels two to
-eight of that run (+-270 fF) is 0.17 %, computed from its printed levels, not a bench of its own.
-The miss is listed as unmet in signoff/pending.
-
-The specification's mismatch rows run at tt. The same 30 samples at ff_hot (signoff sim
-signoff/mekchop.toml supply --corner ff_hot, schematic, commit c3c5c87) reject the supply tone by
-59.06 dB at worst, 3 samples under 60 dB, with an offset of 0.95 to 5.64 mV (mean and 3 sigma).
-That miss is listed as unmet in signoff/pending; mismatch at ss_cold has not been run.
-
-Power at ss_cold and ff_hot is printed by the channel bench but only the tt figure is a row.
-The swing is from the settling bench (signoff sim) and the ff_hot mismatch figure from the signoff sim
-run named above; the rest is from the CI run. The noise is an
-estimate: ngspice has no periodic noise analysis, so each phase gets a .noise from 200 kHz up
-and the post-processor folds the sampled parts (scripts/noise.tcl).
+The supply rejection is read with the phase generator's divide-by-four started in its worst
+power-up state, because the line depends on where the hub ADC's tracking falls against the
+halves. Its worst mismatch sample at tt misses 60 dB, and at ff, 1.62 V, 85 C the OTA's PMOS
+cascode leaves saturation at the top of the swing (doc/notes/headroom-ff-low-supply.md). Both
+misses are listed in signoff/pending. The 30 mismatch samples have not been run at ss_cold or
+ff_hot on the current netlists. The noise is an estimate: ngspice has no periodic noise
+analysis, so each phase gets a .noise from 200 kHz up and the post-processor folds the sampled
+parts (scripts/noise.tcl).
 
 ## Using it
 
