@@ -33,7 +33,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
 
-# the channel at one corner, with the drawn charge amplifier: sensitivity and power
+# the channel at one corner: sensitivity and power
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 

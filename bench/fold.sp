@@ -6,9 +6,7 @@ Mekchop channel at dC = 0 with a 20 mV, 510 kHz supply tone, folded to 10 kHz
 * (they read 48.7 dB where gear at reltol=1e-4 and a trapezoidal run at chgtol=1e-15 both read 69.6).
 .option method=gear reltol=1e-4
 
-* the divide-by-four starts in the state the supply bench uses
-.ic v(xdut.xpg.q1)={vdd} v(xdut.xpg.q2)={vdd} v(xdut.xpg.master1)=0 v(xdut.xpg.slave1)=0
-+ v(xdut.xpg.master2)={vdd} v(xdut.xpg.slave2)=0 v(xdut.xpg.latch)={vdd}
+.include divider_start.spice
 
 vaccel accel 0 0
 

@@ -9,11 +9,7 @@ Mekchop channel at dC = 0: offset and a 20 mV, 20 kHz supply tone
 * within 0.4 dB of gear at 1e-5 and 1e-6 (doc/notes/simulation-rate.md).
 .option method=gear reltol=1e-4
 
-* The line depends on the divide-by-four's power-up state, which sets where the hub ADC's
-* tracking falls against the halves (doc/notes/simulation-rate.md). Left to itself the operating
-* point picks a state that changes with the tolerances, so the bench starts in the worst one.
-.ic v(xdut.xpg.q1)={vdd} v(xdut.xpg.q2)={vdd} v(xdut.xpg.master1)=0 v(xdut.xpg.slave1)=0
-+ v(xdut.xpg.master2)={vdd} v(xdut.xpg.slave2)=0 v(xdut.xpg.latch)={vdd}
+.include divider_start.spice
 
 vaccel accel 0 0
 
