@@ -381,6 +381,34 @@ proc islandrow {prefix model width length letters y} {
     return $devices
 }
 
+# A cascode row of islands between two dummies on the rail: the A islands carry the
+# first pair of nets (source, drain), the B islands the second, and one metal-1 bar
+# joins every gate from the first island to the last.
+proc cascoderow {name model base rail a_nets b_nets} {
+    lassign [sizes $name] w l n
+    set f [expr {double($w) / $n}]
+    set y [rowabove $base $model $f 1]
+    set letters [list D {*}[islands $n] D]
+    set devices [islandrow $name $model $f $l $letters $y]
+    set items {}
+    foreach dev $devices letter $letters {
+        switch $letter {
+            A {lappend items $dev $a_nets}
+            B {lappend items $dev $b_nets}
+            D {lappend items $dev [list $rail $rail]; tie $dev 0 0}
+        }
+    }
+    lassign $a_nets a_source a_drain
+    lassign $b_nets b_source b_drain
+    set lines [straps $items [dict create $rail 0 $a_source [expr {-$f / 2 + 1}] $b_source [expr {-$f / 2 + 2}] \
+        $b_drain [expr {$f / 2 - 2}] $a_drain [expr {$f / 2 - 1}]]]
+    set first [lindex $devices 1]
+    set last [lindex $devices end-1]
+    rect m1 [expr {[lindex [dict get $first gates] 0] - 0.145}] [expr {[dict get $first top] - 0.115}] \
+        [expr {[lindex [dict get $last gates] 0] + 0.145}] [expr {[dict get $last top] + 0.115}]
+    return [list $devices $lines]
+}
+
 load chargeamp
 
 #---------------------------------------------------------------- capacitor array
@@ -820,25 +848,7 @@ tie $sink [expr {$count - 1}] $count
 bar $sink 1 [expr {$count - 2}] top
 
 # NMOS cascodes: M7 (A) and M8 (B) as islands, source on the left
-lassign [sizes ota_ncas] w l n
-set f [expr {double($w) / $n}]
-set y [rowabove [dict get $sink top] $nmos $f 1]
-set letters [list D {*}[islands $n] D]
-set ncas [islandrow ota_ncas $nmos $f $l $letters $y]
-set items {}
-foreach dev $ncas letter $letters {
-    switch $letter {
-        A {lappend items $dev {sinkn on}}
-        B {lappend items $dev {sinkp op}}
-        D {lappend items $dev {vss vss}; tie $dev 0 0}
-    }
-}
-set ncas_lines [straps $items [dict create vss 0 sinkn [expr {-$f / 2 + 1}] sinkp [expr {-$f / 2 + 2}] \
-    op [expr {$f / 2 - 2}] on [expr {$f / 2 - 1}]]]
-set first [lindex $ncas 1]
-set last [lindex $ncas end-1]
-rect m1 [expr {[lindex [dict get $first gates] 0] - 0.145}] [expr {[dict get $first top] - 0.115}] \
-    [expr {[lindex [dict get $last gates] 0] + 0.145}] [expr {[dict get $last top] + 0.115}]
+lassign [cascoderow ota_ncas $nmos [dict get $sink top] vss {sinkn on} {sinkp op}] ncas ncas_lines
 
 # tail: eight fingers between two dummies, sources on the odd stripes
 lassign [sizes ota_tail] w l n
@@ -878,25 +888,7 @@ foreach letter $in_letters {
 set ota_well [snap5 [expr {[dict get $in top] + $rowgap}]]
 
 # PMOS cascodes: M5 (A) and M6 (B) as islands, source on the left
-lassign [sizes ota_pcas] w l n
-set f [expr {double($w) / $n}]
-set y [rowabove [expr {[dict get $in top] + $rowgap}] $pmos $f 1]
-set letters [list D {*}[islands $n] D]
-set pcas [islandrow ota_pcas $pmos $f $l $letters $y]
-set items {}
-foreach dev $pcas letter $letters {
-    switch $letter {
-        A {lappend items $dev {foldn on}}
-        B {lappend items $dev {foldp op}}
-        D {lappend items $dev {vdd vdd}; tie $dev 0 0}
-    }
-}
-set pcas_lines [straps $items [dict create vdd 0 foldn [expr {-$f / 2 + 1}] foldp [expr {-$f / 2 + 2}] \
-    op [expr {$f / 2 - 2}] on [expr {$f / 2 - 1}]]]
-set first [lindex $pcas 1]
-set last [lindex $pcas end-1]
-rect m1 [expr {[lindex [dict get $first gates] 0] - 0.145}] [expr {[dict get $first top] - 0.115}] \
-    [expr {[lindex [dict get $last gates] 0] + 0.145}] [expr {[dict get $last top] + 0.115}]
+lassign [cascoderow ota_pcas $pmos [expr {[dict get $in top] + $rowgap}] vdd {foldn on} {foldp op}] pcas pcas_lines
 
 # folding sources: M3 (A) and M4 (B) share the source on vdd
 lassign [sizes ota_fold] w l n

@@ -82,3 +82,7 @@ The tone now runs from power-up, and both figures come from the same five period
 Trapezoidal integration at 1e-4 is cheaper but 1.5 dB off. About 800 of the 1000 time points of each 2 us period fall within a few ns of the clock edges, where the phase generator's logic switches in tens of picoseconds, so the maximum step and the window's length are the only levers that keep the tolerance. Side by side on this machine (commit 86af8cd plus this bench, ff_hot, both runs started together), the bench of commit c3c5c87 (370 us, 10 ns) took 327 s and this one 241 s, 0.74 of the cost. The aim of half is not met.
 
 These runs used ngspice's defaults where signoff's own start-up file also sets ngbehavior=hsa and numdgt=10. The same deck read 60.80 dB that way and 60.22 dB under signoff sim, so the figures of the tables compare with each other but can differ by about 0.6 dB from signoff's. The traces and the checks on single tt samples used signoff's start-up file.
+
+### A shorter window, not taken
+
+A shorter run would need fewer tone periods. The 33 supply runs of the CI run of commit 2b2f594 were read again from their own waveforms with a Hann window over three periods from 40 us, which a 190 us run would give (0.66 of today's cost). Against the five-period figure it read -0.55 to +4.1 dB, more than 1 dB optimistic on 18 of the 33 runs, and two periods read up to 21 dB optimistic. Period by period with a rectangular window, the first period from 40 us still carries 80 to 100 uV of the start-up on every tt run, and on some samples the later periods alternate (tt sample 1: 4.4, 6.3, 4.3 and 6.6 uV), so the line needs several whole periods after the start-up. The same read puts today's five-period figure within 0.5 dB of the mean of the last three periods at tt (8.63 against 9.06 uV) and on the worst sample (22.65 against 22.79 uV). The five periods stay.
