@@ -1,4 +1,5 @@
 Mekchop phase generator: reset width, break-before-make gaps, drive skew and sampler timing
+.include ../netlist/bias.spice
 .include ../netlist/phasegen.spice
 
 * duty is changed by hand for the 45 % and 55 % checks
@@ -13,7 +14,8 @@ rrl rl vrefl 100
 vclk clk0 0 pulse(0 {vdd} 100n 2n 2n {duty*500n-2n} 500n)
 rclk clk0 clk 50
 
-xdut vdd 0 clk vrefh vrefl mass rst rstb exc excb sh shb sl slb ph1 ph1b ph2 ph2b phasegen
+xbias vdd 0 vbn vbp vcn vcp bias
+xdut vdd 0 clk vrefh vrefl mass rst rstb exc excb sh shb sl slb ph1 ph1b ph2 ph2b vbn phasegen
 
 * proof mass: pad, bond and the two sensor electrodes on inputs held at vcm
 vinputs inputs 0 {vcm}

@@ -2,7 +2,7 @@
 .subckt mekchop vdd vss clk vrefh vrefl vcm mass elp eln outp outn
 
 xbias vdd vss vbn vbp vcn vcp bias
-xpg vdd vss clk vrefh vrefl mass rst rstb exc excb sh shb sl slb ph1 ph1b ph2 ph2b phasegen
+xpg vdd vss clk vrefh vrefl mass rst rstb exc excb sh shb sl slb ph1 ph1b ph2 ph2b vbn phasegen
 xca vdd vss elp eln op on vcm vrefh vrefl rst rstb exc excb ph1 ph1b ph2 ph2b vbn vbp vcn vcp chargeamp
 xdm vdd vss op on v1 v2 sh shb sl slb demod
 xlpf v1 v2 outp outn vss lpf

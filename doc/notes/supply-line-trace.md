@@ -23,6 +23,72 @@ The supply deck of a run was copied and run again with op, on, the inputs, icm, 
 
 The inputs carry almost nothing at the sampling instants, so the input CM loop's residue and the reset's residue are not the path on these runs. The line is already in op - on, which with settled inputs means a charge that reaches Cf, or the output common mode, with the sign of the excitation and a size that follows vdd. The output common mode accounts for at most twice 5.8 uV. The rest has not been placed. Candidates still to be checked one by one are the clock lines that swing with the excitation (exc, excb, ph1, ph2, sh, sl), whose edges are vdd high and change direction from one half to the next, coupling into in- or op, and the CMFB's two refresh sets, which take turns with the halves.
 
+## Sign and phase of the line
+
+The line is the supply's and not the start-up's. On tt sample 16, the worst of the CI run of commit 2b2f594 (ngspice on signoff's flattened supply deck, schematic), the output line reads 22.65 uV with the tone, 22.97 uV with the tone's sign reversed, and 0.70 uV with no tone, and its phase turns by 180 degrees with the tone.
+
+Each node was then read 10 ns before the samplers open and multiplied by the excitation's sign, as above, now keeping the line's phase. With op pinned by Cf, op - on = 2 (eln - Vcf - ocm), where Vcf = eln - op is the charge on Cf and ocm the output common mode, and the two parts add up to the figure in every run. Lines in uV, in phase with the tone:
+
+| run | op - on | Vcf | ocm | icm | outp - outn |
+|---|---|---|---|---|---|
+| tt nominal | 15.1 | -5.3 | -2.2 | -1.8 | 8.7 |
+| tt sample 16 | 38.5 | -13.1 | -6.0 | -10.4 | 22.6 |
+| ff_hot nominal | -17.8 | 5.9 | 0.9 | -11.7 | 16.7 |
+
+Both parts are set early in each half. The reset switches carry under 1.2 aC of line after the reset opens (0 V sources in series with both resets and both amplifiers' inputs, sample 16), and the differences between the halves stop moving 400 ns after the reset opens. So the line is the charge that the reset release leaves on the inputs, and the charge that the CMFB's switches leave on its sets.
+
+## Which devices
+
+Sample 16 was run again with the mismatch of one block turned off at a time (MC_MM_SWITCH = 0 as a parameter of that subcircuit, which keeps the random draws of every other device in place). The blocks that do not matter read 24.9 to 26.2 uV against 22.6 uV for the unchanged run, which is the spread of this comparison.
+
+| mismatch off in | op - on | Vcf | ocm | outp - outn |
+|---|---|---|---|---|
+| none | 38.5 | -13.1 | -6.0 | 22.6 |
+| phase generator | 29.2 | -8.3 | -6.3 | 16.9 |
+| bias | 39.6 | -15.3 | -4.4 | 23.8 |
+| CMFB capacitors | 40.2 | -14.0 | -6.0 | 23.8 |
+| CMFB switches | 32.3 | -14.3 | -1.7 | 18.6 |
+| OTA, input CM amplifier, resets, capacitor array or demodulator | 41.5 to 43.2 | -14.6 to -15.5 | -5.8 to -6.0 | 24.9 to 26.2 |
+
+The reset is released by rst (0 to vdd) and rstb. The NMOS halves of the three resets carry a channel charge that grows with vdd (about 40 fC/V through the in+ reset at release, 0 V source in series), and the charge through the in+ reset at release differs between the halves by about 1 %. At release the halves differ only in the state of the proof-mass and cancellation drivers (NMOS on in one half, PMOS in the other), which we take to be why; that is not shown on its own, and 10 pF on both driven nodes made sample 16 worse. The phase generator's mismatch moves the edges and so that share. The CMFB's two refresh sets swap each half, so a difference between their switches' injection shows as an output CM that follows the excitation.
+
+## Experiments
+
+| change, on a copy of the flattened deck | tt nominal, outp - outn | sample 16, outp - outn |
+|---|---|---|
+| none | 8.7 | 22.6 |
+| rst and rstb driven from an ideal 1.6 V rail | 8.6 (op - on -1.7) | 9.0 (op - on 3.9) |
+| rst only from an ideal 1.6 V rail | 10.2 (op - on -4.2) | 12.0 (op - on 9.1) |
+| rst edge five times slower | 13.7 | 10.2 |
+| 10 pF from the proof mass and the cancellation drive to ground | 10.2 | 37.1 |
+| CMFB capacitors twice the area | | 22.0 (sample 26: 20.6 against 22.1) |
+| CMFB switches half the width | | 21.4 (sample 26: 16.3) |
+| both | | 20.5 (sample 26: 19.1) |
+
+With rst and rstb driven from an ideal 1.5 V rail, the level that a rail under the 1.62 V supply could give, the line falls at the outer corners too:
+
+| run | outp - outn, today | ideal 1.5 V reset-gate rail |
+|---|---|---|
+| tt sample 16 | 22.6 uV (58.9 dB) | 8.3 uV (67.6 dB) |
+| ff_hot nominal | 16.7 uV (61.6 dB) | 10.7 uV (65.5 dB) |
+| ss_cold nominal | 6.4 uV (69.9 dB) | 5.5 uV (71.2 dB) |
+
+The reset NMOS conduct less with 1.5 V on their gates, and their resistance at ss, 1.62 V, -40 C was not measured in these runs.
+
+A reset gate swing that does not move with vdd removes most of the line in op - on. What stays at the output with it (about 8 uV at tt, mostly in quadrature with the tone) is a second path after the charge amplifier: the demodulator's and filter's common mode carries a 264 uV line, and part of it turns differential. The CMFB changes alone do not bring sample 16 under 20 uV.
+
 ## Fix
 
-None yet. The row supply_rejection_mismatch is listed in signoff/pending with these figures.
+The switches' gate drivers now run from their own rail. The phase generator holds it at 1.6 V from vrefh with a one-stage error amplifier and an lvt PMOS pass device, Miller-compensated, with 10 pF on the rail (netlist/phasegen.spice). The resets, the samplers and the CMFB phases all swing to it, since the demodulator's samplers turned out to be the path that remained once the resets were on the rail: with only the resets moved, v1 - v2 kept 11.6 uV at ff_hot while op - on carried 1.1 uV. At 1.62 V the pass device is fully on and the rail sits about 10 mV under vdd, so every switch keeps the resistance it had at ss, 1.62 V, -40 C, and at that corner the rail follows vdd as the gates did before. The rail bench (bench/rail.sp) prints its level, loop gain, phase margin and rejection.
+
+Copies of the flattened supply decks of the CI run of commit 2b2f594 with this phase generator, outp - outn:
+
+| run | before | with the rail |
+|---|---|---|
+| tt nominal | 8.7 uV (67.3 dB) | 9.1 uV (66.8 dB) |
+| tt sample 16 | 22.6 uV (58.9 dB) | 10.8 uV (65.4 dB) |
+| tt sample 26 | 22.1 uV (59.1 dB) | 14.1 uV (63.0 dB) |
+| ff_hot nominal | 16.7 uV (61.6 dB) | 10.0 uV (66.0 dB) |
+| ss_cold nominal | 6.4 uV (69.9 dB) | 7.7 uV (68.3 dB) |
+
+What remains is mostly in quadrature with the tone and is already in v1 - v2, so it is made in the demodulator or its load, and it is not traced yet. `make mismatch` on commit 51dd05b, before the rail, read 62.4 dB at worst at ss_cold and 53.6 dB at ff_hot, with 16 of the 30 ff_hot samples under 60 dB.
