@@ -43,7 +43,7 @@ bench:
 
 # block benches once at the crossings; the figures are kept in doc/crossings.txt
 CROSS_CORNERS := slow_cold fast_hot_low_supply slow_passives_low fast_passives_high
-CROSS_BENCHES := switches phasegen_timing bias_op startup lpf_ac loop headroom settling linearity
+CROSS_BENCHES := switches phasegen_timing rail bias_op startup lpf_ac loop headroom settling linearity
 crossings:
 	@mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do ( for corner in $(CROSS_CORNERS); do \
