@@ -133,8 +133,9 @@ other blocks are schematics in every run.
      - Headroom bench at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e):
        PMOS cascode 50.7 mV inside triode, loop gain at full swing 13.7 dB. The attempt read
        0.107 % on the linearity bench and 58.0 dB on the supply bench at ff_hot
-       (doc/notes/headroom-ff-low-supply.md). The row nonlinearity_fast_low_supply is
-       listed in signoff/pending.
+       (doc/notes/headroom-ff-low-supply.md). ``make crossings`` on commit 6defbe0 also
+       finds the cascode 31.7 mV out of triode at ss, 1.62 V, -40 C with low passives. The
+       row nonlinearity_fast_low_supply and these cases are listed in signoff/pending.
    * - 11
      - The in+ reset was slower than the amplifier branch, so its residue followed vdd.
      - serious
@@ -147,10 +148,16 @@ other blocks are schematics in every run.
    * - 12
      - The worst mismatch sample missed the supply row at ff_hot, through a path not traced.
      - serious
-     - None yet. The supply bench was found to depend on the divide-by-four's power-up
-       state and now starts in the worst one (doc/notes/simulation-rate.md).
-     - See the supply rows in the README. ``make mismatch`` exists but has not been run on
-       the current netlists (signoff/pending).
+     - The supply bench was found to depend on the divide-by-four's power-up state and now
+       starts in the worst one (doc/notes/simulation-rate.md). The trace put the line in
+       the switches' channel charge, which followed their gates' swing of vdd and differed
+       between the halves (doc/notes/supply-line-trace.md). The gate drivers of the
+       resets, samplers and CMFB phases now run from a 1.6 V rail held from vrefh.
+     - Copies of the flattened supply decks of the CI run of commit 2b2f594 (schematic):
+       the worst tt sample went from 58.9 to 65.4 dB and ff_hot from 61.6 to 66.0 dB with
+       the rail (commit 1d0d745). Larger or smaller CMFB parts alone reached 59.2 to
+       59.8 dB. ``make mismatch`` before the rail (commit 51dd05b) read 53.6 dB at worst at
+       ff_hot.
    * - 13
      - CI did not reach the 200 CPU-minute budget, and the supply figure looked unconverged.
      - serious
@@ -158,7 +165,9 @@ other blocks are schematics in every run.
        Hann window, 50 ns maximum step, divide-by-four started in its worst state.
      - In each start state the line agrees within 0.5 dB between reltol = 1e-5 and 1e-6,
        and in the worst state also at 1e-4 (doc/notes/simulation-rate.md). Side by side at
-       ff_hot the bench costs 0.74 of the earlier one, short of the half aimed at.
+       ff_hot the bench costs 0.74 of the earlier one, short of the half aimed at. Three
+       periods in place of five, read from the CI run's waveforms, came out up to 4.1 dB
+       optimistic, so the window stays.
    * - 14
      - Leakage across the signal has the sign of S, so the demodulator keeps it.
      - serious
@@ -179,4 +188,5 @@ other blocks are schematics in every run.
        bench showed.
      - minor
      - The loop bench prints it (reset_pm_deg).
-     - Loop bench at tt: 74.2 degrees (signoff sim, schematic, commit a3aa38e).
+     - Loop bench at tt: 74.2 degrees (signoff sim, schematic, commit a3aa38e); 66.3 to
+       74.9 degrees at the four crossings (``make crossings``, commit 6defbe0).
