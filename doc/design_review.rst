@@ -133,7 +133,7 @@ other blocks are schematics in every run.
      - Headroom bench at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e):
        PMOS cascode 50.7 mV inside triode, loop gain at full swing 13.7 dB. The attempt read
        0.107 % on the linearity bench and 58.0 dB on the supply bench at ff_hot
-       (doc/notes/headroom-ff-low-supply.md). ``make crossings`` on commit 6defbe0 also
+       (doc/notes/headroom-ff-low-supply.md). ``make crossings`` on commit 990945e also
        finds the cascode 31.7 mV out of triode at ss, 1.62 V, -40 C with low passives. The
        row nonlinearity_fast_low_supply and these cases are listed in signoff/pending.
    * - 11
@@ -143,8 +143,10 @@ other blocks are schematics in every run.
        32/0.15 and 32/0.45 um, each its own subcircuit.
      - Switches bench at ss_cold: 0.592 kohm worst (was 0.771). Settling bench at
        reltol = 1e-5: 0.01 to 0.21 uV of residue at every corner and crossing, 0.13 uV at
-       45 % duty (doc/notes/reset-switch-leakage.md). The supply bench at 45 % duty has not
-       been run, so the reset's share of the line is not shown yet (signoff/pending).
+       45 % duty (doc/notes/reset-switch-leakage.md). Supply bench at 45 % duty (signoff sim
+       with --at duty=0.45, schematic, commit b788968): 71.6 dB at ss_cold and 64.3 dB at
+       ff_hot (5.3 and 12.1 uV), against 68.3 and 66.0 dB (7.7 and 10.0 uV) at 50 % in CI,
+       so a reset a tenth shorter moves the line by 2.4 uV or less.
    * - 12
      - The worst mismatch sample missed the supply row at ff_hot, through a path not traced.
      - serious
@@ -189,4 +191,4 @@ other blocks are schematics in every run.
      - minor
      - The loop bench prints it (reset_pm_deg).
      - Loop bench at tt: 74.2 degrees (signoff sim, schematic, commit a3aa38e); 66.3 to
-       74.9 degrees at the four crossings (``make crossings``, commit 6defbe0).
+       74.9 degrees at the four crossings (``make crossings``, commit 990945e).

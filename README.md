@@ -27,7 +27,7 @@ sensors" (IET Science, Measurement and Technology, 2021), Section 3.1.2.
 
 ## Results
 
-Figures from the CI run of `make test` on commit 2b2f594 (.ci/run in a fresh clone with an empty
+Figures from the CI run of `make test` on commit b788968 (.ci/run in a fresh clone with an empty
 HOME). The channel's rows run on the schematic of every block; the drawn charge amplifier has its
 own configuration, whose sensitivity row runs on the extracted core. The limits are the
 specification's; the full tables are `build/signoff/mekchop/spec/table.md` and
@@ -35,31 +35,41 @@ specification's; the full tables are `build/signoff/mekchop/spec/table.md` and
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| sensitivity per +100 fF, schematic | 170 to 230 mV | 198.0 | 175.4 | 224.3 | met |
-| sensitivity per +100 fF, charge amplifier extracted | 170 to 230 mV | 195.3 | 173.4 | 220.8 | met |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.25 to 0.30 | -0.35 to 0.11 | -0.07 to 0.40 | met |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.62 to 1.43 | | | met, stretch met |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 67.3 | 69.9 | 61.6 | met |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 58.9 | | | missed, 2 of 30 under, pending |
-| nonlinearity over +-360 fF | 0.5 % max | 0.100 | 0.105 | 0.057 | met |
-| the same at ff, 1.62 V, 85 C | 0.5 % max | | | 0.827 | missed, pending |
+| sensitivity per +100 fF, schematic | 170 to 230 mV | 198.1 | 175.6 | 224.2 | met |
+| sensitivity per +100 fF, charge amplifier extracted | 170 to 230 mV | 195.4 | 173.5 | 220.9 | met |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.25 to 0.11 | -0.26 to 0.15 | -0.19 to 0.93 | met |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -2.00 to 2.17 | | | met, stretch met |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 66.8 | 68.3 | 66.0 | met |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 59.8 | | | missed, 1 of 30 under, pending |
+| nonlinearity over +-360 fF | 0.5 % max | 0.137 | 0.103 | 0.189 | met |
+| the same at ff, 1.62 V, 85 C | 0.5 % max | | | 0.821 | missed, pending |
 | input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.26 | 0.98 | 1.54 | met |
-| power from supply and references | 1.6 mW max | 0.644 | | | met; the row is at tt |
+| power from supply and references | 1.6 mW max | 0.686 | | | met; the row is at tt |
 | differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.6 | 89.5 | 89.8 | met |
 | output CM loop phase margin | 60 deg min | 105.8 | 104.8 | 106.9 | met |
 | input CM loop phase margin | 60 deg min | 94.1 | 93.9 | 94.5 | met |
 | bias start-up time after a 10 ms ramp | 50 us max | 0 | 0 | 0 | met |
 | bias reference current at the end of start-up | 1 uA min | 9.99 | 7.56 | 13.18 | met |
 | model sensitivity against the transistors | 2 % max | | | | open: no model yet |
-| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 15.6 | 15.1 | 14.8 | missed, gates nothing |
+| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 18.6 | 15.2 | 18.3 | missed, gates nothing |
 
 The supply bench now starts the phase generator's divide-by-four in its worst power-up state
 (doc/notes/simulation-rate.md). The earlier bench let the operating point choose a state and read
-62.9 dB on the worst tt sample of the first cut; on this bench the same row misses
-(doc/notes/supply-line-trace.md). The phase generator, switches and settling are checked by block
+62.9 dB on the worst tt sample of the first cut; on this bench the same row misses. The trace
+put the line in the switches' channel charge, which followed their gates' swing of vdd, so the
+reset, sampler and CMFB phase drivers now run from a 1.6 V rail in the phase generator. The rail
+bench (bench/rail.sp, signoff sim, schematic, commit b788968) reads 75.2 degrees of phase margin
+at tt and 66.3 at ff_hot, 38 and 42 dB of rejection at 20 kHz, and at ss_cold the rail sits 9.6 mV
+under vdd with the pass device fully on. That took the earlier worst sample from 58.9 to 65.4 dB
+and ff_hot from 61.6 to 66.0 dB, but sample 9 now reads 59.8 dB (doc/notes/supply-line-trace.md).
+Since the rail went in, the nonlinearity reads 0.137 % at tt and 0.189 % at ff_hot (0.100 and
+0.057 % before) and the drift 0.93 % at ff, -40 C, 1.98 V, all inside their limits. Above 1.62 V
+the switches' gates now stop at 1.6 V, which raises their resistance there; that this is the
+cause has not been checked on its own. The phase generator, switches and settling are checked by block
 benches that no row uses (`make bench BENCH=switches`, `phasegen_timing`, `settling`, `headroom`);
 their figures are in doc/design_review.rst. doc/crossings.txt is the record of `make crossings` on
-commit c3c5c87 and has not been rerun. What is not met or not built yet is listed in
+commit 990945e: the headroom bench misses at three crossings and the linearity bench at one, and
+these cases are listed. What is not met or not built yet is listed in
 `signoff/pending`.
 
 ![Channel output at tt](doc/plots/channel_tt.png)
@@ -129,5 +139,7 @@ from a fixed divide-by-four state; side by side at ff_hot it costs 0.74 of the e
 (241 against 327 s), short of the half that was aimed at. doc/notes/simulation-rate.md has the
 convergence runs and the settings that were rejected.
 
-The whole `.ci/run` took 24.8 min on this machine's 8 cores (commit 2b2f594, in a fresh clone with
-an empty HOME), with 177.4 CPU minutes of user and 0.6 of system time (`time bash .ci/run`).
+The whole `.ci/run` took 27.6 min on this machine's 8 cores (commit b788968, in a fresh clone with
+an empty HOME), with 198.2 CPU minutes of user and 0.6 of system time (`time bash .ci/run`); four
+single-thread runs of our own overlapped its first three minutes. The run of commit 2b2f594, before
+the switch-gate rail, took 24.8 min and 177.4 CPU minutes.

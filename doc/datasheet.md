@@ -19,31 +19,33 @@ two reference pins, never from the supply.
 
 ## Operating figures
 
-Figures from the CI run of commit 2b2f594 (the README's results), over the specification's corners:
+Figures from the CI run of commit b788968 (the README's results), over the specification's corners:
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
 low). Every figure is the schematic's except the second line, which runs the channel with the
 charge amplifier extracted from its layout.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 198.0 | 175.4 | 224.3 |
-| the same, charge amplifier extracted (mV) | 170 to 230 | 195.3 | 173.4 | 220.8 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.25 to 0.30 | -0.35 to 0.11 | -0.07 to 0.40 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -1.62 to 1.43 | | |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 67.3 | 69.9 | 61.6 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 58.9, unmet | | |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.100 | 0.105 | 0.057 |
-| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.827, unmet |
+| sensitivity per +100 fF (mV) | 170 to 230 | 198.1 | 175.6 | 224.2 |
+| the same, charge amplifier extracted (mV) | 170 to 230 | 195.4 | 173.5 | 220.9 |
+| sensitivity change over supply and temperature (%) | +-2 | -0.25 to 0.11 | -0.26 to 0.15 | -0.19 to 0.93 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -2.00 to 2.17 | | |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 66.8 | 68.3 | 66.0 |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 59.8, unmet | | |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.137 | 0.103 | 0.189 |
+| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.821, unmet |
 | input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.26 | 0.98 | 1.54 |
-| power from supply and references (mW) | 1.6 max | 0.644 | | |
-| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 15.6 | 15.1 | 14.8 |
+| power from supply and references (mW) | 1.6 max | 0.686 | | |
+| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 18.6 | 15.2 | 18.3 |
 
 The supply rejection is read with the phase generator's divide-by-four started in its worst
 power-up state, because the line depends on where the hub ADC's tracking falls against the
 halves. Its worst mismatch sample at tt misses 60 dB, and at ff, 1.62 V, 85 C the OTA's PMOS
 cascode leaves saturation at the top of the swing (doc/notes/headroom-ff-low-supply.md). Both
-misses are listed in signoff/pending. The 30 mismatch samples have not been run at ss_cold or
-ff_hot on the current netlists. The noise is an estimate: ngspice has no periodic noise
+misses are listed in signoff/pending. The switches' gates swing to an internal 1.6 V rail, not
+to vdd, so their charge injection does not follow the supply; below 1.6 V of supply the rail
+follows vdd about 10 mV under it. The 30 mismatch samples at ss_cold and ff_hot are in
+doc/mismatch.txt. The noise is an estimate: ngspice has no periodic noise
 analysis, so each phase gets a .noise from 200 kHz up and the post-processor folds the sampled
 parts (scripts/noise.tcl).
 
