@@ -158,8 +158,9 @@ other blocks are schematics in every run.
      - Copies of the flattened supply decks of the CI run of commit 2b2f594 (schematic):
        the worst tt sample went from 58.9 to 65.4 dB and ff_hot from 61.6 to 66.0 dB with
        the rail (commit 1d0d745). Larger or smaller CMFB parts alone reached 59.2 to
-       59.8 dB. ``make mismatch`` before the rail (commit 51dd05b) read 53.6 dB at worst at
-       ff_hot.
+       59.8 dB. ``make mismatch`` read 53.6 dB at worst at ff_hot before the rail (commit
+       51dd05b) and 56.2 dB with 3 of 30 under 60 dB with it (commit b788968,
+       doc/mismatch.txt); at tt sample 9 reads 59.8 dB. Listed in signoff/pending.
    * - 13
      - CI did not reach the 200 CPU-minute budget, and the supply figure looked unconverged.
      - serious

@@ -62,6 +62,8 @@ bench (bench/rail.sp, signoff sim, schematic, commit b788968) reads 75.2 degrees
 at tt and 66.3 at ff_hot, 38 and 42 dB of rejection at 20 kHz, and at ss_cold the rail sits 9.6 mV
 under vdd with the pass device fully on. That took the earlier worst sample from 58.9 to 65.4 dB
 and ff_hot from 61.6 to 66.0 dB, but sample 9 now reads 59.8 dB (doc/notes/supply-line-trace.md).
+The same 30 samples at ss_cold and ff_hot (`make mismatch`, doc/mismatch.txt, commit b788968)
+read 61.5 dB and 56.2 dB at worst, with 3 of the ff_hot samples under 60 dB.
 Since the rail went in, the nonlinearity reads 0.137 % at tt and 0.189 % at ff_hot (0.100 and
 0.057 % before) and the drift 0.93 % at ff, -40 C, 1.98 V, all inside their limits. Above 1.62 V
 the switches' gates now stop at 1.6 V, which raises their resistance there; that this is the

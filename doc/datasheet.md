@@ -43,9 +43,10 @@ power-up state, because the line depends on where the hub ADC's tracking falls a
 halves. Its worst mismatch sample at tt misses 60 dB, and at ff, 1.62 V, 85 C the OTA's PMOS
 cascode leaves saturation at the top of the swing (doc/notes/headroom-ff-low-supply.md). Both
 misses are listed in signoff/pending. The switches' gates swing to an internal 1.6 V rail, not
-to vdd, so their charge injection does not follow the supply; below 1.6 V of supply the rail
-follows vdd about 10 mV under it. The 30 mismatch samples at ss_cold and ff_hot are in
-doc/mismatch.txt. The noise is an estimate: ngspice has no periodic noise
+to vdd, which passes 38 to 42 dB less of a 20 kHz supply tone into their charge injection (rail
+bench at tt and ff_hot). At 1.62 V the rail sits about 10 mV under vdd and follows it. The same 30 mismatch samples at ss_cold and ff_hot
+(doc/mismatch.txt, commit b788968) reach 61.5 dB at worst at ss_cold, but at ff_hot 3 of them
+miss 60 dB (56.2 dB at worst) and the offset spans 1.0 to 6.1 mV as mean and 3 sigma. The noise is an estimate: ngspice has no periodic noise
 analysis, so each phase gets a .noise from 200 kHz up and the post-processor folds the sampled
 parts (scripts/noise.tcl).
 

@@ -93,4 +93,4 @@ Copies of the flattened supply decks of the CI run of commit 2b2f594 with this p
 
 The supply bench's 30 tt samples with the rail (signoff sim, schematic, commit 990945e) read 59.80 dB at worst, on sample 9, which read 67.86 dB before; one sample of 30 is under 60 dB, against two before, and the nominal tt run reads 66.81 dB. Sample 9 keeps 10.8 uV of charge on Cf that follows vdd (op - on 26.2 uV), and 19.0 uV of its output line is in quadrature. Tying the reset PMOS wells to the rail as well made it worse (Cf 20.4 uV, output 32.1 uV), and with the samplers' and CMFB switches' wells on the rail too it read 24.0 uV, so the wells stay on vdd. With an ideal 1.611 V source in place of the rail, sample 9 reads 16.2 uV (61.8 dB): the rail's own 38 dB of rejection at 20 kHz (rail bench at tt) passes about 4 uV of it, and a rail with more loop gain at 20 kHz is the next step.
 
-What remains is mostly in quadrature with the tone and is already in v1 - v2, so it is made in the demodulator or its load, and it is not traced yet. `make mismatch` on commit 51dd05b, before the rail, read 62.4 dB at worst at ss_cold and 53.6 dB at ff_hot, with 16 of the 30 ff_hot samples under 60 dB.
+What remains is mostly in quadrature with the tone and is already in v1 - v2, so it is made in the demodulator or its load, and it is not traced yet. `make mismatch` on commit 51dd05b, before the rail, read 62.4 dB at worst at ss_cold and 53.6 dB at ff_hot, with 16 of the 30 ff_hot samples under 60 dB. On commit b788968, with the rail, it reads 61.5 dB at ss_cold and 56.2 dB at ff_hot, with 3 of 30 under (doc/mismatch.txt).
