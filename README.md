@@ -141,7 +141,8 @@ from a fixed divide-by-four state; side by side at ff_hot it costs 0.74 of the e
 (241 against 327 s), short of the half that was aimed at. doc/notes/simulation-rate.md has the
 convergence runs and the settings that were rejected.
 
-The whole `.ci/run` took 27.6 min on this machine's 8 cores (commit b788968, in a fresh clone with
-an empty HOME), with 198.2 CPU minutes of user and 0.6 of system time (`time bash .ci/run`); four
-single-thread runs of our own overlapped its first three minutes. The run of commit 2b2f594, before
-the switch-gate rail, took 24.8 min and 177.4 CPU minutes.
+The whole `.ci/run` took 29.0 min on this machine's 8 cores (commit 6a1b286, in a fresh clone with
+an empty HOME and nothing else running), with 210.8 CPU minutes of user and 0.6 of system time
+(`time bash .ci/run`), the same verdict and figures as the run of commit b788968 (27.6 min). The
+run of commit 2b2f594, before the switch-gate rail, took 24.8 min and 177.4 CPU minutes, so CI now
+sits near its 30-minute aim and over the plan's 200 CPU minutes.
