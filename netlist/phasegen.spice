@@ -4,15 +4,16 @@
 * differs a little between the halves, so a gate driven from vdd turns supply noise into a
 * line with the excitation's sign. The drivers of the resets, the samplers and the CMFB
 * phases therefore run from a rail held at 1.6 V from vrefh. At 1.62 V the pass device is
-* fully on and the rail sits 10 mV under vdd, so the switches keep their resistance at ss,
-* 1.62 V, -40 C. tap and sense are joined outside, so that a bench can open the loop.
+* fully on and the rail sits 10 to 13 mV under vdd, so at ss, 1.62 V, -40 C the switches see
+* nearly the gate drive that the switches bench gives them from vdd. tap and sense are joined
+* outside, so that a bench can open the loop.
 .subckt switch_rail vdd vss vrefh vbn vrst tap sense
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 unit, 4 uA
-xinr gate vrefh tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinr gate vrefh tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for matching, its offset moves the rail level only
 xinf mirror sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, 50 dB of loop gain at 1 kHz with the pass device
 xout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 10 mV of dropout at ss, 1.62 V
+xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 9.6 mV of dropout at ss, 1.62 V, -40 C
 xrtop vrst tap vss sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 1.15 V from 1.6 V, 75 kohm in all
 xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=58.1
 
