@@ -22,3 +22,17 @@ Not found. The merged devices carry the same total width, finger count, areas an
 ## Fix
 
 The merge was dropped. signoff/chargeamp.toml simulates signoff's own extraction, fingers apart, and its sensitivity row is met there. The channel's rows in signoff/mekchop.toml run on the schematic, which keeps CI near 30 minutes; running them on the unmerged extraction would take about 1.8 times as long. This is listed in signoff/pending.
+
+### Fingers merged by multiplier
+
+The kit's MOSFETs are subcircuits whose mismatch term divides by sqrt(l w mult), and ngspice multiplies a subcircuit instance by m. So scripts/merge_fingers.tcl (tests in tests/merge_fingers.test) merges the fingers of Magic's extraction differently: fingers with the same model, gate, bulk, w and l between the same two nets become one instance with m = N and mult = N. Each finger keeps its own w and l, so the model picks the same bin and the same narrow-width correction as for the unmerged extraction, the mismatch of the group is that of N fingers, and each net keeps the summed junction area and perimeter of its fingers. The 330 wiring capacitors pass through unchanged.
+
+The drift bench at ff, -40 C, 1.98 V on commit 288bee9 plus the script (signoff sim with the chargeamp cell given as layout and, for the merged run, as the project's extraction; one core each, one after another, with other work on the machine):
+
+| charge amplifier | sensitivity there | at 1.8 V, 27 C | drift | time |
+|---|---|---|---|---|
+| extracted by Magic, fingers apart (244 MOSFETs) | 221.21 mV | 220.66 mV | 0.249 % | 277 s |
+| extracted by Magic, merged by multiplier (82 instances) | 221.19 mV | 220.61 mV | 0.261 % | 151 s |
+| schematic | 226.05 mV | 223.97 mV | 0.926 % | 122 s |
+
+The merged netlist reads the unmerged one's sensitivity within 0.05 mV and its drift within 0.012 points, at 0.55 of its cost and 1.24 times the schematic's.
