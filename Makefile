@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff layout layout-plot channel bench plots crossings mismatch clean
+.PHONY: test tcl-tests signoff layout extracted layout-plot channel bench plots crossings mismatch clean
 
 # README's test command: post-processor tests, then the whole sign-off, then what is still open
 test: tcl-tests signoff
@@ -17,7 +17,7 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff: layout
+signoff: extracted
 	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -28,6 +28,12 @@ layout:
 	@rm -f build/layout/chargeamp.gds
 	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction of the drawn cell (signoff extract, fingers apart), then its fingers merged
+# by multiplier; the channel's rows run on the merged netlist (doc/notes/extracted-core-rows.md)
+extracted: layout
+	$(SIGNOFF) extract signoff/chargeamp.toml chargeamp
+	tclsh scripts/merge_fingers.tcl build/extracted/chargeamp.spice build/layout/chargeamp_merged.spice
 
 # the README's picture of the drawn cell (KLayout's Python module)
 layout-plot: layout
