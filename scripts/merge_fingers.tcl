@@ -57,15 +57,24 @@ proc device_fields {card} {
     return [list [lindex $words 0] [lrange $positional 0 end-1] [lindex $positional end] $params]
 }
 
+# A SPICE number, with its scale suffix (Magic writes 4.026k for a large perimeter)
 proc number {params key card} {
     if {![dict exists $params $key]} {
         fail "no $key in: $card"
     }
-    set value [dict get $params $key]
+    set value [string tolower [dict get $params $key]]
+    set scale 1.0
+    foreach {suffix factor} {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {[string match *$suffix $value]} {
+            set value [string range $value 0 end-[string length $suffix]]
+            set scale $factor
+            break
+        }
+    }
     if {![string is double -strict $value]} {
         fail "$key is not a number in: $card"
     }
-    return $value
+    return [expr {$value * $scale}]
 }
 
 lassign $argv input output
@@ -119,6 +128,9 @@ foreach card $cards {
     foreach key {ad as pd ps w l} {
         set $key [number $params $key $card]
     }
+    # w and l stay as written, for the model's bins
+    set w [dict get $params w]
+    set l [dict get $params l]
     set other [dict remove $params ad as pd ps w l]
     set pair [lsort [list $drain $source]]
     set key [list $model $gate $bulk $pair $w $l [lsort -stride 2 -index 0 $other]]

@@ -78,6 +78,10 @@ test merge-unclosed {a subcircuit without .ends fails} -body {
     lindex [merge merge_fingers_unclosed.spice] 0
 } -result 1
 
+test merge-garbled {a drain area that is no number fails} -body {
+    lindex [merge merge_fingers_garbled.spice] 0
+} -result 1
+
 test merge-missing {a missing netlist fails} -body {
     lindex [merge no_such_netlist.spice] 0
 } -result 1
