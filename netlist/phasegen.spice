@@ -7,20 +7,26 @@
 * fully on and the rail sits 10 to 13 mV under vdd, so at ss, 1.62 V, -40 C the switches see
 * nearly the gate drive that the switches bench gives them from vdd. tap and sense are joined
 * outside, so that a bench can open the loop.
+*
+* To hold the rail, the pass gate must move with vdd by 1 + gds/gm of the pass device, about
+* 1.2. The amplifier's own output follows vdd by the ratio of its pull-down's output resistance
+* to the sum of both, so its load is short and its input pair long: that ratio then sits near
+* what the pass device needs, and the loop only corrects the rest (68 dB at 1 kHz at tt, 45 dB
+* with the ratio at 0.7).
 .subckt switch_rail vdd vss vrefh vbn vrst tap sense
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 unit, 4 uA
-xinr gate vrefh tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for matching, its offset moves the rail level only
-xinf mirror sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, 50 dB of loop gain at 1 kHz with the pass device
-xout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, 9.6 mV of dropout at ss, 1.62 V, -40 C
+xinr gate vrefh tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L = 2 for output resistance and matching, its offset moves the rail level only
+xinf mirror sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.5 so that the gate follows vdd, see above
+xout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ lvt, 9.5 mV of dropout at ss, 1.62 V, -40 C
 xrtop vrst tap vss sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 1.15 V from 1.6 V, 75 kohm in all
 xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=58.1
 
 * Miller compensation: the pass gate is the dominant pole and the rail's 10 pF the second, with
 * the zero moved into the left half-plane by the series resistor
-xcc gatez vrst sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 1.6 MHz crossover at tt
-xrz gate gatez vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 10 kohm, 66 degrees at ff_hot against 52 without
+xcc gatez vrst sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, 4.3 MHz crossover at tt, 48 dB of rejection at 20 kHz
+xrz gate gatez vss sky130_fd_pr__res_high_po w=0.35 l=43.2 $ 40 kohm, 66 degrees at ff_hot
 xcl1 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 pF in six, holds the drivers' edge charge
 xcl2 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcl3 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
