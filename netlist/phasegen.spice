@@ -4,7 +4,7 @@
 * differs a little between the halves, so a gate driven from vdd turns supply noise into a
 * line with the excitation's sign. The drivers of the resets, the samplers and the CMFB
 * phases therefore run from a rail held at 1.6 V from vrefh. At 1.62 V the pass device is
-* fully on and the rail sits 10 to 13 mV under vdd, so at ss, 1.62 V, -40 C the switches see
+* fully on and the rail sits 9.5 to 13 mV under vdd, so at ss, 1.62 V, -40 C the switches see
 * nearly the gate drive that the switches bench gives them from vdd. tap and sense are joined
 * outside, so that a bench can open the loop.
 *

@@ -94,3 +94,48 @@ Copies of the flattened supply decks of the CI run of commit 2b2f594 with this p
 The supply bench's 30 tt samples with the rail (signoff sim, schematic, commit 990945e) read 59.80 dB at worst, on sample 9, which read 67.86 dB before; one sample of 30 is under 60 dB, against two before, and the nominal tt run reads 66.81 dB. Sample 9 keeps 10.8 uV of charge on Cf that follows vdd (op - on 26.2 uV), and 19.0 uV of its output line is in quadrature. Tying the reset PMOS wells to the rail as well made it worse (Cf 20.4 uV, output 32.1 uV), and with the samplers' and CMFB switches' wells on the rail too it read 24.0 uV, so the wells stay on vdd. With an ideal 1.611 V source in place of the rail, sample 9 reads 16.2 uV (61.8 dB): the rail's own 38 dB of rejection at 20 kHz (rail bench at tt) passes about 4 uV of it, and a rail with more loop gain at 20 kHz is the next step.
 
 What remains is mostly in quadrature with the tone and is already in v1 - v2, so it is made in the demodulator or its load, and it is not traced yet. `make mismatch` on commit 51dd05b, before the rail, read 62.4 dB at worst at ss_cold and 53.6 dB at ff_hot, with 16 of the 30 ff_hot samples under 60 dB. On commit b788968, with the rail, it reads 61.5 dB at ss_cold and 56.2 dB at ff_hot, with 3 of 30 under (doc/mismatch.txt).
+
+## Rail rejection at 20 kHz
+
+The rail's rejection was limited by its error amplifier, not by the loop alone. To hold the rail, the pass gate must move with vdd by 1 + gds/gm of the pass device (1.19 at tt, because the lvt device at L = 0.5 has gds/gm of 0.185). With its input held, the five-transistor amplifier's output followed vdd by only about 0.7, the ratio set by the output resistances of its pull-down and its PMOS load, so the loop had to correct the difference and the rejection sat at 45 dB even at 1 kHz, against 50.5 dB of loop gain. A short load (W/L = 2/0.5) and a long input pair (8/2) bring that ratio close to what the pass device needs, and the rejection at 1 kHz rises to 65 dB. The Miller capacitor then went from 2 pF to 0.7 pF to put the crossover at 4.3 MHz, and the zero resistor from 10 to 40 kohm to keep the phase margin. The pass device is 22 um wide instead of 20 so that the dropout at ss, 1.62 V, -40 C stays under the 9.6 mV of before. The tail current stays at 4 uA: with 8 or 16 uA in the old amplifier, the rejection at 1 kHz fell to 38 and 25 dB.
+
+A capacitor from the pass gate to vdd, meant to make the gate follow vdd above the amplifier's pole, lowered both the rejection and the phase margin (0.25 to 2 pF: 42.0 to 40.9 dB at 20 kHz, 64 to 48 degrees), so it was dropped.
+
+Rail bench on commit fc36f86 (schematic). The corners at 1.62 V are in dropout, where the loop has no crossover and the rail follows vdd as before.
+
+| corner | loop gain at 1 kHz | crossover | phase margin | rejection at 20 kHz | vdd minus rail |
+|---|---|---|---|---|---|
+| tt | 48.4 dB | 4.25 MHz | 75.9 deg | 48.5 dB (38.2 before) | 181.3 mV |
+| ff_hot | 51.1 dB | 4.88 MHz | 66.4 deg | 51.5 dB (42.0 before) | 358.8 mV |
+| fast_passives_high | 51.5 dB | 3.37 MHz | 76.4 deg | 46.7 dB (37.6 before) | 359.1 mV |
+| ss_cold, slow_cold | dropout | | | 0.6 dB | 9.53 mV |
+| slow_passives_low | dropout | | | 0.4 dB | 11.96 mV |
+| fast_hot_low_supply | dropout | | | 1.6 dB | 13.01 mV |
+
+Supply bench on commit fc36f86 (schematic; samples with /work/scratch/sample_run.sh on signoff's flattened deck, or the same deck with only the seed changed):
+
+| run | commit 288bee9 | commit fc36f86 |
+|---|---|---|
+| tt nominal | 66.81 dB | 67.25 dB |
+| ss_cold nominal | 68.3 dB | 68.62 dB |
+| ff_hot nominal | 66.0 dB | 65.25 dB |
+| tt sample 9 | 59.80 dB | 59.63 dB |
+| ff_hot sample 6 | 56.18 dB | 69.87 dB |
+| tt sample 16 | not run | 67.38 dB |
+| tt sample 26 | not run | 65.59 dB |
+| tt sample 1 | not run | 69.48 dB |
+
+The channel bench at tt reads 198.0 mV of sensitivity and 0.687 mW, and the linearity bench 0.138 % at tt and 0.220 % at 1.62 V, 85 C, all unchanged in effect.
+
+The new rail brings ff_hot sample 6 well over the limit, but not tt sample 9. Sample 9 was run again on copies of its flattened deck with the rail replaced:
+
+| rail in the deck of tt sample 9 | outp - outn |
+|---|---|
+| the rail of commit fc36f86 | 59.63 dB |
+| the same, its own mismatch off (MC_MM_SWITCH = 0 in switch_rail) | 59.01 dB |
+| ideal 1.6187 V source | 62.28 dB |
+| ideal 1.6187 V source plus the rail's 20 kHz ripple (-48.5 dB, leading the tone by 98 degrees) | 62.32 dB |
+| the rail of commit fc36f86 with 20 pF more on it | 60.24 dB |
+| the same with 60 pF more | 60.12 dB |
+
+The rail's 20 kHz ripple does not matter on sample 9, and neither does the rail's own mismatch, so the gap that the ideal source closed there was not the rail's rejection, as assumed above. What is left between the rail and an ideal source is how it answers the drivers' edges: a stiffer rail gains 0.6 dB, and more capacitance beyond that gains nothing, so the loop's response to the edges is the next candidate (for example through the pass device's operating point, which moves with vdd). This has not been shown. Note that ff_hot nominal lost 0.75 dB with the new rail, whose faster loop also answers the edges differently.
