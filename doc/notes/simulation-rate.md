@@ -86,3 +86,89 @@ These runs used ngspice's defaults where signoff's own start-up file also sets n
 ### A shorter window, not taken
 
 A shorter run would need fewer tone periods. The 33 supply runs of the CI run of commit 2b2f594 were read again from their own waveforms with a Hann window over three periods from 40 us, which a 190 us run would give (0.66 of today's cost). Against the five-period figure it read -0.55 to +4.1 dB, more than 1 dB optimistic on 18 of the 33 runs, and two periods read up to 21 dB optimistic. Period by period with a rectangular window, the first period from 40 us still carries 80 to 100 uV of the start-up on every tt run, and on some samples the later periods alternate (tt sample 1: 4.4, 6.3, 4.3 and 6.6 uV), so the line needs several whole periods after the start-up. The same read puts today's five-period figure within 0.5 dB of the mean of the last three periods at tt (8.63 against 9.06 uV) and on the worst sample (22.65 against 22.79 uV). The five periods stay.
+
+## Supply bench: halving the cost, not reached
+
+We looked for a supply bench at half the cost of the one above with the same line. Every run in this section is ngspice on the flattened deck of `signoff sim ... supply --samples 0` (commit 288bee9, signoff's start-up file, one thread, gear at reltol = 1e-4 unless a table says otherwise), with samples drawn as signoff draws them. The line of a run was read offline from its own tone.txt with the same trapezoidal Fourier sum as scripts/tone.tcl.
+
+### Reference: the settled line
+
+By 190 us every run has settled, and two whole periods from 190 us with a rectangular window read the line of the periodic steady state. Today's bench (Hann, five periods from 40 us) against it:
+
+| run | today's bench | settled line | offset, today's bench | settled offset |
+|---|---|---|---|---|
+| tt nominal | 66.81 dB | 66.71 dB (9.24 uV) | -0.0850 mV | -0.0711 mV |
+| tt sample 9 | 59.80 dB | 59.84 dB (20.36 uV) | 0.2285 mV | 0.2431 mV |
+| tt sample 1 | 69.09 dB | 68.60 dB (7.43 uV) | -0.5679 mV | -0.5546 mV |
+| ff_hot nominal | 66.00 dB | 65.88 dB (10.17 uV) | 3.2579 mV | 3.2645 mV |
+| ff_hot sample 6 | 56.18 dB | 56.22 dB (30.92 uV) | 2.6639 mV | 2.6723 mV |
+
+Today's bench reads tt sample 1 0.49 dB optimistic, and its offset carries 7 to 15 uV of the start-up on every run. So a bench that reads the settled line can land 0.5 dB away from today's figure on sample 1 while being closer to the truth.
+
+Period by period (rectangular, one period each from 90, 140, 190 and 240 us), the tt runs are flat on this commit (sample 1: 7.51, 7.47, 7.43, 7.43 uV). ff_hot nominal alternates with a period of two tone periods (10.23 uV at -55.2 deg, 10.12 uV at -61.1 deg, 10.24 uV at -55.2 deg from 140 us), about 1 uV of a 10 kHz pattern, so the window must span an even number of whole periods or be a Hann window of three or more.
+
+### Shorter windows on today's waveforms
+
+Because a shorter run is the same run cut earlier, every window was read from today's five waveforms. Difference from the settled line, in dB:
+
+| window | run | tt | tt s9 | tt s1 | ff_hot | ff_hot s6 |
+|---|---|---|---|---|---|---|
+| Hann, 5 periods from 40 us (today) | 290 us | +0.10 | -0.04 | +0.49 | +0.12 | -0.04 |
+| Hann, 4 periods from 40 us | 240 us | +0.18 | -0.09 | +0.99 | +0.32 | -0.06 |
+| Hann, 3 periods from 60 us | 210 us | -0.17 | -0.05 | -0.25 | -0.34 | -0.05 |
+| Hann, 3 periods from 50 us | 200 us | -0.55 | -0.32 | +0.22 | -0.01 | -0.15 |
+| rectangular, 2 periods from 90 us | 190 us | +0.32 | +0.16 | -0.06 | -0.50 | -0.01 |
+| Hann, 2 periods from 70 us | 170 us | +0.12 | +0.12 | -0.29 | -0.40 | -0.02 |
+| Hann, 2 periods from 60 us | 160 us | -0.73 | -0.21 | -0.76 | +0.21 | -0.11 |
+| Hann, 2 periods from 40 us | 140 us | -0.12 | -0.78 | +17.06 | +5.63 | -0.25 |
+
+The shortest run that stays within 0.5 dB of the settled line on all five is 170 us, and it reads tt sample 1 0.78 dB under today's bench.
+
+### Shorter lead-in
+
+The lead-in is long because of the differential output, not the window. An 80 us ff_hot run with every node saved shows why. The operating point leaves the switched-capacitor CMFB's storage unresolved (cmc at 0.32 V, the input CM node at 1.87 V, op and on at 1.32 and 1.90 V), so op - on swings to about -1 V in the first 2 us and the common mode of op and on starts at 1.55 V. The demodulator passes this to the filter, whose common mode peaks at 1.72 V at 2 us and decays through the 1.4 Mohm resistors (tau about 9 us). Once that is over, outp - outn still has to travel from where the kick left it to the offset, with the same time constant. Runs of tt sample 9 and ff_hot (commit 288bee9):
+
+| start | tt s9 | ff_hot |
+|---|---|---|
+| today's bench | 45.0 dB | 50.6 dB |
+| outp - outn and v1 - v2 shorted until 10 us | 54.9 dB | not run |
+| filter resistors bypassed by 1 kohm until 15 us | 44.1 dB | not run |
+| .ic on cmc, the input CM node, op and on | 50.6 dB | 51.9 dB |
+
+(line over two periods from 30 us, rectangular window; settled 59.84 and 65.88 dB)
+
+The .ic start removes the common-mode kick (the output common mode starts within 30 mV of its final value), but the differential still needs the same 60 to 70 us, because the offset it settles to differs from run to run (-0.55 to 3.3 mV here) and start_out can only hold one value for all corners and samples. With the .ic start, a Hann window over two periods was within 0.5 dB of the settled line from 55 us at tt sample 9 but only from 65 us at ff_hot, where today's start needs 60 us on both. Bypassing the filter resistors made it worse, because the demodulator's small sampling capacitors then have to charge the filter capacitors themselves.
+
+### Solver options
+
+`.option klu` stops at 0.35 us with "Timestep too small" on tt sample 9. ngspice's default reltol read 48.7 dB where gear at 1e-4 read 69.6 dB (doc/notes/supply-rejection-ss-cold.md), so it is no lever here.
+
+### Convergence of today's bench
+
+The same decks at gear reltol = 1e-5, everything else unchanged (commit 288bee9, each run started beside another):
+
+| run | reltol | today's window | settled line | settled offset | time |
+|---|---|---|---|---|---|
+| tt sample 9 | 1e-4 | 59.80 dB | 59.84 dB (20.36 uV) | 0.2431 mV | 270 s |
+| tt sample 9 | 1e-5 | 64.97 dB | 64.93 dB (11.33 uV) | 0.2546 mV | 640 s |
+| ff_hot nominal | 1e-4 | 66.00 dB | 65.88 dB (10.17 uV) | 3.2645 mV | not timed |
+| ff_hot nominal | 1e-5 | 66.58 dB | 66.69 dB (9.26 uV) | 3.3616 mV | 664 s |
+
+Today's bench is not converged by the 0.5 dB test: tt sample 9 moves by 5.2 dB and ff_hot by 0.58 dB. At 1e-5 the line of sample 9 is 11.3 uV, so the worst tt sample of the row may be a figure of the tolerance rather than of the circuit. At 1e-5, ff_hot nominal alternates from period to period (9.89, 8.90, 9.86, 8.66 uV from 90 us), so a two-period window there would need the pattern to hold. The ff_hot offset moves by 0.1 mV between the two tolerances.
+
+At reltol = 1e-6 (same decks, both runs started together):
+
+| run | reltol | today's window | settled line | settled offset | time |
+|---|---|---|---|---|---|
+| tt sample 9 | 1e-6 | 67.04 dB | 67.00 dB (8.94 uV) | 0.2695 mV | 1168 s |
+| ff_hot nominal | 1e-6 | 65.37 dB | 65.33 dB (10.83 uV) | 3.3703 mV | 1288 s |
+
+Neither 1e-4 nor 1e-5 passes the test on tt sample 9: its line reads 20.4, 11.3 and 8.9 uV over the three tolerances, and its offset moves by about 13 uV a decade. At ff_hot, 1e-4 is 0.63 dB from 1e-6 and 1e-5 is 1.2 dB from it. The ff_hot alternation at 1e-5 is gone at 1e-6 (10.41, 10.86, 10.82, 10.83 uV), so it came from the integration, and the alternating periods reported above for commit 2b2f594 may have had the same cause.
+
+### Where this leaves the cost
+
+No setting was found that passes. Today's setting moves by 5.2 dB on tt sample 9 at a tenfold tighter reltol, so a cheaper bench cannot be judged against it. The figure that the row reads on sample 9 (59.80 dB) is the tolerance's more than the circuit's, and at 1e-6 the same sample reads 67.0 dB. A tighter tolerance costs 2.4 times (1e-5) and 4.3 times (1e-6) as much per run, with each run started beside another run.
+
+Within any tolerance, a run must contain two whole tone periods after the output has settled to its offset. With today's start that is about 170 us of the 290 us (Hann over two periods from 70 us), and neither the window nor the start levers above shortened the lead-in further. The early microseconds cost more than the settled part, so we expect that cut to save about a third, not half (not timed side by side).
+
+The next steps are to find where sample 9's line stops moving with the tolerance (1e-7, or trapezoidal integration at 1e-6, which ran 23 % faster than gear at ff_hot above), and to trace which node the integration error comes from, since a tolerance for that part of the circuit alone may cost less than a tighter reltol everywhere. The bench is unchanged.
