@@ -33,8 +33,8 @@ vdm inn_gate eln dc 0 ac {dm_ac}
 xcmfb vdd 0 op on vcm cmc ph1 ph1b ph2 ph2b vbn cmfb
 vcmi cmc_gate cmc dc 0 ac {cm_ac}
 vsink sink 0 0.2
-xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
-xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
+xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=12.9 ps=19.35
+xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.18 pd=12.9 ps=19.35
 
 * input CM loop, opened at its sensing gates
 xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp vcp icmfb

@@ -2,10 +2,10 @@
 .subckt bias vdd vss vbn vbp vcn vcp
 
 * pmos mirror
-xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit source, Iu at 0.2 V
-xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xmp1
-xmpc1 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode
-xmpc2 vbp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode
+xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit source, Iu at 0.2 V
+xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ same as xmp1
+xmpc1 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode
+xmpc2 vbp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode
 
 * nmos pair
 xmnc1 vbn vcn n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode
@@ -17,13 +17,13 @@ xmn2 vbp vbn resistor vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.5
 xr1 resistor vss vss sky130_fd_pr__res_high_po w=1 l=21.6 $ 7.4 kohm, Iu = 10 uA at tt
 
 * vcn replica
-xmp3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Iu copy
+xmp3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ Iu copy
 xmnc3 vcn vcn ncascode vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode as a diode
 xr2 ncascode vss vss sky130_fd_pr__res_high_po w=1 l=64 $ 21 kohm, 0.22 V on the sinks
 
 * vcp replica
-xr3 vdd pcascode vss sky130_fd_pr__res_high_po w=1 l=64 $ 21 kohm, 0.22 V on the sources
-xmpc3 vcp vcp pcascode vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode as a diode
+xr3 vdd pcascode vss sky130_fd_pr__res_high_po w=1 l=34 $ 21 kohm, 0.22 V on the sources
+xmpc3 vcp vcp pcascode vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode as a diode
 xmn4 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Iu copy
 
 * start-up
