@@ -2,9 +2,9 @@
 .subckt bias vdd vss vbn vbp vcn vcp
 
 * pmos mirror
-xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit source, Iu at 0.2 V
+xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit source, the OTA's folding source density
 xmp2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ same as xmp1
-xmpc1 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode
+xmpc1 vbn vcp p1 vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode, the OTA's cascode density
 xmpc2 vbp vcp p2 vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode
 
 * nmos pair
@@ -22,7 +22,9 @@ xmnc3 vcn vcn ncascode vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=
 xr2 ncascode vss vss sky130_fd_pr__res_high_po w=1 l=64 $ 21 kohm, 0.22 V on the sinks
 
 * vcp replica
-xr3 vdd pcascode vss sky130_fd_pr__res_high_po w=1 l=34 $ 21 kohm, 0.22 V on the sources
+* Iu times R3 scales with the thermal voltage like the sources' saturation, so their margin
+* stays between 73 and 82 mV over the corners at full swing.
+xr3 vdd pcascode vss sky130_fd_pr__res_high_po w=1 l=34 $ 11.2 kohm, 0.14 V on the sources at tt
 xmpc3 vcp vcp pcascode vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=26.1 pd=171.6 ps=193.05 $ unit cascode as a diode
 xmn4 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Iu copy
 
