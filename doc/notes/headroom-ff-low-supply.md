@@ -14,8 +14,61 @@ The settling bench with the OTA's inner nodes saved (same crossing, end of the s
 
 ## Fix
 
-Not taken yet; the row nonlinearity_fast_low_supply is listed in signoff/pending. The headroom bench (bench/headroom.sp, the OTA with its outputs forced to +-0.41 V about vcm) shows the case on the current netlists at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e): the PMOS cascode of the high output is 50.7 mV inside triode, with 131 mV of saturation voltage, the folding source 153 mV, and the differential loop gain at that swing is 13.7 dB against 40 dB.
+The output stack was rebudgeted on commit a9215d7 (schematic), and the input CM amplifier got NMOS cascodes. Both PMOS devices of the stack now run near weak inversion. There a device needs about five thermal voltages across it to reach its full output resistance, however low its saturation voltage reads, so at 85 C the two PMOS devices need most of the 0.31 V that the high output leaves them. We therefore cut the current that has to pass the cascode, and spent the rest on gm of the input pair.
 
-### First attempt, not taken
+| device | before | now |
+|---|---|---|
+| folding sources xm3, xm4 | 240/1, 120 uA | 1600/1 (80 fingers of 20), 100 uA |
+| PMOS cascodes xm5, xm6 | 80/0.5, 40 uA | 320/1, 20 uA |
+| sinks xm9, xm10 | 20/1, 40 uA | 10/1 in 5 um fingers, 20 uA |
+| input pair xm1, xm2 | 40/0.5, 80 uA | 80/0.5, 80 uA |
+| bias PMOS units (xmp1 to xmp3, xmpc1 to xmpc3) | 20/1 and 20/0.5 | 160/1 each, at the OTA's densities |
+| pcascode resistor xr3 | 21 kohm | 11.2 kohm |
 
-A rebudgeted stack was tried on a branch: the folding sources 1320/0.5 with 66 fingers at 110 uA, the PMOS cascodes 320/1, the NMOS cascodes 160/1, the output branch at 20 uA instead of 40, the input pair 360/0.5 at 90 uA, the bias units re-ratioed to match with a 9.4 kohm pcascode resistor, and a cascoded input CM amplifier. On the schematic it met this row (0.107 %), kept every output device 42 mV or more out of triode at full swing with 39.3 dB of loop gain at this crossing and 45 dB or more elsewhere, and raised the input CM loop to 48 dB (offset at ff_hot 0.08 mV instead of 2.96 mV). It was not taken, because the supply bench at ff_hot read 58.0 dB on it (supply bench from the worst divide-by-four state, schematic), where the current netlists read 60.2 dB, and the supply row must not fall. A trace of the 20 kHz line at the end of each half (op - on times the excitation's sign), on an earlier version of the attempt with a 10 uA output branch (57.8 dB), put 26 uV in op - on and only 0.6 uV in the inputs' common mode, so the line comes from the output side of the amplifier, not from the input CM residue. The next attempt starts from that trace.
+The sinks keep the bias unit's 5 um fingers, because the output branch current is the difference of the folding source and half the tail. With sinks of another length the branch ran at 25 uA in place of 20 and the PMOS cascode lost 35 mV of room. The drop on xr3 scales with the thermal voltage like the sources' saturation voltage, so their margin holds between 73 and 82 mV at every corner.
+
+The headroom bench (signoff sim, schematic, commit a9215d7) now reads:
+
+| corner | worst margin (mV), device | source vdsat (mV) | cascode vdsat (mV) | loop gain at +-0.41 V (dB) |
+|---|---|---|---|---|
+| tt | 78.0, folding source | 62.7 | 58.0 | 48.3 |
+| ss_cold | 76.0, folding source | 48.5 | 42.3 | 47.0 |
+| ff_hot | 81.9, folding source | 76.5 | 73.1 | 48.0 |
+| slow_cold | 76.0, folding source | 48.5 | 42.3 | 47.0 |
+| fast_hot_low_supply | 73.1, folding source | 76.1 | 73.1 | 40.4 |
+| slow_passives_low | 76.1, folding source | 53.5 | 46.2 | 47.7 |
+| fast_passives_high | 78.1, folding source | 70.0 | 67.3 | 46.8 |
+
+The source's margin sits above the 30 to 50 mV that was first aimed for. We moved it there because the loop gain at the crossing is flat for 67 to 79 mV on the source and falls by 2 dB at 43 mV. The linearity bench at ff_hot with vdd = 1.62 V, 85 C reads 0.071 % (row nonlinearity_fast_low_supply, 0.5 % at most), and the settling bench at fast_hot_low_supply reads a swing of 1636 mV with 6.0 and 7.4 uV of movement in the last time constant.
+
+An earlier attempt on a branch (folding sources 1320/0.5 at 110 uA, 10 or 20 uA output branches, input pair 360/0.5) met the row at 0.107 % with 39.3 dB of loop gain at the crossing, but read 58.0 dB on the supply bench at ff_hot before the switch-gate rail went in, and was not taken.
+
+### Input CM loop
+
+The sensing pairs' own output resistance held the input CM loop near 22 dB. NMOS cascodes now sit between the pairs and the mirror. Their gate is a dense lvt diode (1/3) fed 5 uA from a bias unit into each tail, so it follows the tails and keeps 0.16 to 0.26 V across the pairs. The tails went from 3 to 4 units to keep the pairs' current. The mirror's cascodes get their own bias (a 4/2 PMOS diode on one NMOS unit), because vcp now suits the OTA's low-density cascodes and would put the mirror in triode. The mirror itself is lvt. With regular PMOS its gate sat at vdd - 1.19 V at ss, -40 C, about 50 mV above the sources of the NMOS cascodes.
+
+| corner | input CM loop at DC (dB) | phase margin (deg) | tau (ns) |
+|---|---|---|---|
+| tt | 49.2 | 89.8 | 38.9 |
+| ss_cold | 48.6 | 90.0 | 42.1 |
+| ff_hot | 48.4 | 89.0 | 34.6 |
+| slow_cold | 48.6 | 90.0 | 42.1 |
+| fast_hot_low_supply | 47.5 | 89.0 | 35.2 |
+| slow_passives_low | 49.8 | 90.4 | 28.9 |
+| fast_passives_high | 47.8 | 88.8 | 50.4 |
+
+(loop bench, signoff sim, schematic, commit a9215d7). The differential loop reads 47.4 to 50.8 dB with 80 to 84 degrees of margin, and the output CM loop 57.7 to 61.3 dB with 98 degrees or more. The reset loop's margin fell from 74 to 55 degrees at tt and reads 46 degrees at slow_passives_low, because the larger folding nodes bring their pole down. It has no row, but it should be watched when the layout adds its capacitance.
+
+### Supply rejection
+
+The supply bench (signoff sim, schematic, commit a9215d7) reads 86.9 dB at tt and 74.6 dB at ff_hot, against 66.8 and 66.0 dB before, and 58.1 dB on ff_hot sample 6 (56.2 dB before). At ss_cold it reads 49.8 dB, against 68.3 dB before, so this fix is not complete. The trace of the earlier attempt was repeated on the ss_cold deck (ngspice on signoff's flattened deck, nodes read 10 ns before each reset and multiplied by the excitation's sign, Hann window over 40 to 290 us):
+
+| signal, times the excitation's sign | line (uV) | phase to the tone (deg) |
+|---|---|---|
+| op - on | 92.5 | 88 |
+| (in+ + in-)/2 | 1.1 | 0 |
+| in+ - in- | 0.0 | |
+| icm | 2.4 | 51 |
+| (op + on)/2 | 1.5 | 12 |
+
+The inputs' common mode carries almost nothing, so the new input CM loop does what it should, and the line comes from the output side as in the first attempt. It is in quadrature with the tone, and the offset there is -1.3 mV where tt reads -0.14 mV. A path through a large time constant or a capacitance that follows vdd is the first suspect. The gates of the new folding sources put some 20 pF or more on vbp. This has not been placed yet.
