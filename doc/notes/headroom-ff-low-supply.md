@@ -61,14 +61,14 @@ The sensing pairs' own output resistance held the input CM loop near 22 dB. NMOS
 
 ### Supply rejection
 
-The supply bench (signoff sim, schematic, commit a9215d7) reads 86.9 dB at tt and 74.6 dB at ff_hot, against 66.8 and 66.0 dB before, and 58.1 dB on ff_hot sample 6 (56.2 dB before). At ss_cold it reads 49.8 dB, against 68.3 dB before, so this fix is not complete. The trace of the earlier attempt was repeated on the ss_cold deck (ngspice on signoff's flattened deck, nodes read 10 ns before each reset and multiplied by the excitation's sign, Hann window over 40 to 290 us):
+The supply bench (signoff sim, schematic, commit a9215d7) reads 86.9 dB at tt and 74.6 dB at ff_hot, against 66.8 and 66.0 dB before, and 58.1 dB on ff_hot sample 6 (56.2 dB before). It falls at ss_cold to 49.8 dB (68.3 dB before) and on tt sample 9 to 58.8 dB (59.8 dB before), so this fix is not complete. We repeated the trace of the first attempt on these decks: ngspice on signoff's flattened deck, each node read 10 ns before each reset and multiplied by the excitation's sign, and the 20 kHz line taken with a Hann window over 40 to 290 us. Lines in uV, with the phase to the tone in degrees:
 
-| signal, times the excitation's sign | line (uV) | phase to the tone (deg) |
-|---|---|---|
-| op - on | 92.5 | 88 |
-| (in+ + in-)/2 | 1.1 | 0 |
-| in+ - in- | 0.0 | |
-| icm | 2.4 | 51 |
-| (op + on)/2 | 1.5 | 12 |
+| signal, times the excitation's sign | ss_cold, commit 288bee9 | ss_cold, commit a9215d7 | tt sample 9, commit a9215d7 |
+|---|---|---|---|
+| op - on | 10.5 at -93 | 92.5 at 88 | 27.9 at 87 |
+| (in+ + in-)/2 | 2.5 at -85 | 1.1 at 0 | 0.5 at -11 |
+| in+ - in- | 0.02 | 0.00 | 0.00 |
+| icm | 15.3 at -89 | 2.4 at 51 | 5.4 at -91 |
+| (op + on)/2 | 0.7 at 71 | 1.5 at 12 | 2.6 at -84 |
 
-The inputs' common mode carries almost nothing, so the new input CM loop does what it should, and the line comes from the output side as in the first attempt. It is in quadrature with the tone, and the offset there is -1.3 mV where tt reads -0.14 mV. A path through a large time constant or a capacitance that follows vdd is the first suspect. The gates of the new folding sources put some 20 pF or more on vbp. This has not been placed yet.
+The new input CM loop leaves less in the inputs and in icm than before, so the line comes from the output side, as in the first attempt. It is in quadrature with the tone and has the same phase in both failing runs, which points to a charge that follows the rate of change of vdd, or to a node with a time constant near the tone's period. The offset at ss_cold is -1.3 mV where tt reads -0.14 mV. The gates of the new folding sources put some 20 pF or more on vbp, and the bias loop that drives it is the first suspect. This has not been placed yet.
