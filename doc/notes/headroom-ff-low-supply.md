@@ -71,4 +71,4 @@ The supply bench (signoff sim, schematic, commit a9215d7) reads 86.9 dB at tt an
 | icm | 15.3 at -89 | 2.4 at 51 | 5.4 at -91 |
 | (op + on)/2 | 0.7 at 71 | 1.5 at 12 | 2.6 at -84 |
 
-The new input CM loop leaves less in the inputs and in icm than before, so the line comes from the output side, as in the first attempt. It is in quadrature with the tone and has the same phase in both failing runs, which points to a charge that follows the rate of change of vdd, or to a node with a time constant near the tone's period. The offset at ss_cold is -1.3 mV where tt reads -0.14 mV. The gates of the new folding sources put some 20 pF or more on vbp, and the bias loop that drives it is the first suspect. This has not been placed yet.
+The new input CM loop leaves less in the inputs and in icm than before, so the line comes from the output side, as in the first attempt. It is in quadrature with the tone and has the same phase in both failing runs, which points to a charge that follows the rate of change of vdd, or to a node with a time constant near the tone's period. The offset at ss_cold is -1.3 mV where tt reads -0.14 mV. The trace decks reproduce the bench figures (68.3, 49.8 and 58.8 dB). Two diagnostic runs at ss_cold with an ideal 50 pF from vbp or from vcp to vdd read 50.5 dB each, with 85 uV left in op - on, so neither bias line carries it. The path has not been placed yet.
