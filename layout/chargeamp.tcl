@@ -3,16 +3,21 @@
 
 # transistor sizes: total width (um), length (um), fingers as drawn
 array set size {
-    ota_in     {40  0.5  4}
-    ota_tail   {80  1    8}
-    ota_fold   {240 1    24}
-    ota_pcas   {80  0.5  8}
-    ota_ncas   {20  0.5  2}
-    ota_sink   {20  1    2}
-    icm_in     {16  1    2}
-    icm_tail   {15  1    2}
-    icm_mirror {60  1    6}
-    icm_cas    {60  0.5  6}
+    ota_in     {80   0.5  8}
+    ota_tail   {80   1    8}
+    ota_fold   {1600 1    80}
+    ota_pcas   {320  1    16}
+    ota_ncas   {20   0.5  2}
+    ota_sink   {10   1    2}
+    icm_in     {16   1    2}
+    icm_tail   {20   1    2}
+    icm_ncas   {20   1    2}
+    icm_mirror {120  1    6}
+    icm_cas    {120  0.5  6}
+    icm_gc     {160  1    8}
+    icm_diode  {1    3    1}
+    icm_cpl_p  {4    2    1}
+    icm_cpl_n  {5    1    1}
     reset_n    {48  0.15 4}
     reset_p    {48  0.4  8}
     cf_reset_n {32  0.15 4}
@@ -579,9 +584,10 @@ foreach net [array names spine5] {
 
 
 #---------------------------------------------------------------- supply rails
-# vss and vdd rails (metal3) on both sides, outside the widest row (the folding sources)
+# vss and vdd rails (metal3) on both sides, outside the widest row (the folding sources, in
+# two rows of n/2 fingers of each device)
 lassign [sizes ota_fold] w l n
-set fold_width [fetwidth $pmos [expr {double($w) / $n * (2 * $n + 2)}] $l [expr {2 * $n + 2}]]
+set fold_width [fetwidth $pmos [expr {double($w) / $n * ($n + 2)}] $l [expr {$n + 2}]]
 # the CMFB: sixteen switch columns, a sensing capacitor pair at each end
 lassign [extent [cellfor sky130_fd_pr__cap_mim_m3_1 w $unit_cmfb l $unit_cmfb ccov $cap_contact_cmfb]] cx1 cy1 cx2 cy2
 set small_width [expr {max([fetwidth $nlvt {*}[sizes small_n]], [fetwidth $plvt {*}[sizes small_p]])}]
@@ -671,7 +677,8 @@ set rail_bottom [expr {$y_exc_n - 0.8}]
 
 #---------------------------------------------------------------- input CM amplifier
 # Sensing pairs xm1/xm2 (elp) on the left and xm3/xm4 (eln) on the right, each over its tail,
-# with the PMOS mirror and cascodes across the axis above them.
+# their NMOS cascodes across the axis above them with the cascode bias's diodes at the ends,
+# then the PMOS mirror with the cascode bias's source beside it, and the PMOS cascodes.
 set x_bias_vbn [snap5 [expr {$fold_width / 2.0 + 3.0}]]
 set x_bias_vcn [expr {$x_bias_vbn + 0.8}]
 set x_bias_vcp [expr {$x_bias_vbn + 1.6}]
@@ -679,7 +686,7 @@ set x_bias_vbp [expr {$x_bias_vbn + 2.4}]
 
 lassign [sizes icm_in] w l n
 set f [expr {double($w) / $n}]
-lassign [pairrow $n icm mir common] pair_letters pair_nets
+lassign [pairrow $n icmd mird common] pair_letters pair_nets
 set pair_count [llength $pair_letters]
 set pair_width [fetwidth $nlvt [expr {$f * $pair_count}] $l $pair_count]
 # the pairs sit just outside the icm reset's risers, their tail risers clear of the input risers
@@ -715,7 +722,7 @@ gv $icm_tail(tailb) 1 top
 hwire m2 $y_vbn_icm [lindex [dict get $icm_tail(taila) gates] 1] $x_bias_vbn 0.32
 v23 $x_bias_vbn $y_vbn_icm
 
-# sensing pairs: A is the input device (drain icm), B the vcm device (drain mir)
+# sensing pairs: A is the input device (drain icmd), B the vcm device (drain mird)
 lassign [sizes icm_in] w l n
 set f [expr {double($w) / $n}]
 set y [rowabove [dict get $icm_tail(taila) top] $nlvt $f 1]
@@ -735,11 +742,7 @@ foreach side {-1 1} tail {taila tailb} input {elp eln} {
     }
     set icm_pair($input) $dev
 }
-set pair_lines [straps $items [dict create taila 0 tailb 0 icm [expr {$f / 4}] mir [expr {-$f / 4}]]]
-foreach side {-1 1} tail {taila tailb} {
-    set x [expr {$side * $x_pair}]
-    vwire m3 $x [reach $tail_lines $tail $x] [reach $pair_lines $tail $x]
-}
+set pair_lines [straps $items [dict create taila 0 tailb 0 icmd [expr {$f / 4}] mird [expr {-$f / 4}]]]
 
 # inputs from the reset switches' risers, vcm on the bottom contacts
 foreach input {elp eln} x [list $riser_x(xs2,b) $riser_x(xs1,a)] {
@@ -753,15 +756,47 @@ hwire m2 $y_vcm_icm [lindex [dict get $icm_pair(elp) gates] 1] [lindex [dict get
 reach [dict create vcm [list $y_vcm_icm 0 0]] vcm $riser_x(xsi,a)
 vwire m3 $riser_x(xsi,a) $line(vcm) $y_vcm_icm
 
-set icm_well [snap5 [expr {[dict get $icm_pair(elp) top] + $rowgap}]]
+# NMOS cascodes: xm11 (A, icmd to icm) and xm12 (B, mird to mir), gates on vgc
+lassign [cascoderow icm_ncas $nlvt [dict get $icm_pair(elp) top] vss {icmd icm} {mird mir}] icm_ncas icm_ncas_lines
+lassign [sizes icm_ncas] w l n
+set f_ncas [expr {double($w) / $n}]
+set y_ncas [dict get [lindex $icm_ncas 0] y]
+set y_vgc [gv [lindex $icm_ncas 1] 0 top]
+foreach side {-1 1} {
+    reach $icm_ncas_lines vss [expr {$side * $x_rail}]
+}
+set x_icmd 1.6
+set x_mird -1.6
+vwire m3 $x_icmd [reach $pair_lines icmd $x_icmd] [reach $icm_ncas_lines icmd $x_icmd]
+vwire m3 $x_mird [reach $pair_lines mird $x_mird] [reach $icm_ncas_lines mird $x_mird]
+
+# Diodes xm14 (taila) and xm15 (tailb) over their tails' risers, their gate contacts level
+# with the cascodes' so that one metal2 line joins vgc; source on stripe 0, drain tied to the gate.
+lassign [sizes icm_diode] w l n
+set y [snap5 [expr {$y_ncas + $f_ncas / 2.0 - $w / 2.0}]]
+foreach side {-1 1} tail {taila tailb} {
+    set x [expr {$side * $x_pair}]
+    set diode [fet icm_diode_$tail $nlvt $w $l 1 $x $y]
+    tie $diode 0 1
+    gv $diode 0 top
+    set source [lindex [dict get $diode stripes] 0]
+    v12 $source $y
+    hwire m2 $y $source $x
+    v23 $x $y
+    vwire m3 $x [reach $tail_lines $tail $x] $y
+    reach $pair_lines $tail $x
+    set icm_diode($tail) $diode
+}
+
+set icm_well [snap5 [expr {[dict get [lindex $icm_ncas 0] top] + $rowgap}]]
 
 # PMOS mirror: xm7 (A, drain mirs) and xm8 (B, drain icms), gates on mir
 lassign [sizes icm_mirror] w l n
 set f [expr {double($w) / $n}]
-set y [rowabove [expr {[dict get $icm_pair(elp) top] + $rowgap}] $pmos $f 1]
+set y [rowabove [expr {[dict get [lindex $icm_ncas 0] top] + $rowgap}] $plvt $f 1]
 lassign [pairrow $n mirs icms vdd] letters nets
 set count [llength $letters]
-set mirror [fet icm_mirror $pmos [expr {$f * $count}] $l $count 0 $y]
+set mirror [fet icm_mirror $plvt [expr {$f * $count}] $l $count 0 $y]
 set mirror_lines [straps [list $mirror $nets] [dict create vdd [expr {-$f / 2 + 1}] mirs 0 icms [expr {$f / 2 - 1}]]]
 tie $mirror 0 0
 tie $mirror [expr {$count - 1}] $count
@@ -770,6 +805,26 @@ set k [expr {$count / 2}]
 set y_mir_gate [gv $mirror $k top]
 hwire m2 $y_mir_gate 0 [lindex [dict get $mirror gates] $k] 0.32
 v23 0 $y_mir_gate
+
+# Cascode bias source xm13 beside the mirror, at the mirror's finger height so that both share
+# the vdd line: sources on the even stripes, vgc on the odd ones, gate on vbp at the right.
+lassign [sizes icm_gc] w l n
+set f_gc [expr {double($w) / $n}]
+set x [snap5 [expr {[dict get $mirror x2] + 2.0 + [fetwidth $pmos $w $l $n] / 2.0}]]
+set gc [fet icm_gc $pmos $w $l $n $x [dict get $mirror y]]
+set nets {}
+for {set j 0} {$j <= $n} {incr j} {
+    lappend nets [expr {$j % 2 == 0 ? "vdd" : "vgc"}]
+}
+set gc_lines [straps [list $gc $nets] [dict create vdd [expr {-$f_gc / 2 + 1}] vgc 0]]
+bar $gc 0 [expr {$n - 1}] top
+set y_vbp_icm [gv $gc [expr {$n - 1}] top]
+hwire m2 $y_vbp_icm [lindex [dict get $gc gates] end] $x_bias_vbp 0.32
+v23 $x_bias_vbp $y_vbp_icm
+set x_vgc [snap5 [expr {[dict get $gc x1] + 1.0}]]
+reach [dict create vgc [list $y_vgc [expr {-$x_pair}] $x_pair]] vgc $x_vgc
+hwire m2 $y_vgc [expr {-$x_pair}] $x_pair 0.32
+vwire m3 $x_vgc $y_vgc [reach $gc_lines vgc $x_vgc]
 
 # PMOS cascodes: xm9 (A, mirs to mir) and xm10 (B, icms to icm) as islands
 lassign [sizes icm_cas] w l n
@@ -791,9 +846,35 @@ set first [lindex $icm_cas 1]
 set last [lindex $icm_cas end-1]
 rect m1 [expr {[lindex [dict get $first gates] 0] - 0.145}] [expr {[dict get $first top] - 0.115}] \
     [expr {[lindex [dict get $last gates] 0] + 0.145}] [expr {[dict get $last top] + 0.115}]
-set y_vcp_icm [gv $first 0 top]
-hwire m2 $y_vcp_icm [lindex [dict get $first gates] 0] $x_bias_vcp 0.32
-v23 $x_bias_vcp $y_vcp_icm
+set y_vcpl [gv $first 0 top]
+
+# Mirror cascode bias: the diode xm16 right of the cascodes, its gate contact level with
+# theirs, and its sink xm17 beside the right tail, its gate contact level with the tails' vbn.
+set x_vcpl [snap5 [expr {[dict get $gc x2] + 1.5}]]
+lassign [sizes icm_cpl_p] w l n
+set x [snap5 [expr {$x_vcpl + 1.5 + [fetwidth $pmos $w $l $n] / 2.0}]]
+set cpl_p [fet icm_cpl_p $pmos $w $l $n $x [expr {[dict get $first y] + $f / 2.0 - $w / 2.0}]]
+tie $cpl_p 0 1
+gv $cpl_p 0 top
+hwire m2 $y_vcpl [lindex [dict get $first gates] 0] [lindex [dict get $cpl_p gates] 0] 0.32
+v23 $x_vcpl $y_vcpl
+set cpl_p_lines [straps [list $cpl_p {vdd vcpl}] [dict create vdd 0]]
+reach $cpl_p_lines vdd [expr {$x_rail + 1.0}]
+
+lassign [sizes icm_cpl_n] w l n
+set tail_f [expr {double([lindex [sizes icm_tail] 0]) / [lindex [sizes icm_tail] 2]}]
+set x [snap5 [expr {$x_vcpl - 1.5 - [fetwidth $nmos $w $l $n] / 2.0}]]
+set cpl_n [fet icm_cpl_n $nmos $w $l $n $x [expr {[dict get $icm_tail(tailb) y] + $tail_f / 2.0 - $w / 2.0}]]
+gv $cpl_n 0 top
+set stripes [dict get $cpl_n stripes]
+set y_tail_vss [lindex [dict get $tail_lines vss] 0]
+# source down to the tails' vss line on metal2, clear of the bottom gate contact
+v12 [lindex $stripes 0] [dict get $cpl_n y]
+vwire m2 [lindex $stripes 0] $y_tail_vss [dict get $cpl_n y] 0.32
+v12 [lindex $stripes 1] [dict get $cpl_n y]
+hwire m2 [dict get $cpl_n y] [lindex $stripes 1] $x_vcpl
+v23 $x_vcpl [dict get $cpl_n y]
+vwire m3 $x_vcpl [dict get $cpl_n y] $y_vcpl
 
 # risers of the amplifier
 set x_mirs 6.0
@@ -801,8 +882,8 @@ foreach {net side} {mirs -1 icms 1} {
     set x [expr {$side * $x_mirs}]
     vwire m3 $x [reach $mirror_lines $net $x] [reach $cas_lines $net $x]
 }
-vwire m3 0 [reach $pair_lines mir 0] [reach $cas_lines mir 0]
-reach $pair_lines icm $riser_x(xsi,b)
+vwire m3 0 [reach $icm_ncas_lines mir 0] [reach $cas_lines mir 0]
+reach $icm_ncas_lines icm $riser_x(xsi,b)
 vwire m3 $riser_x(xsi,b) $line(icm) [reach $cas_lines icm $riser_x(xsi,b)]
 foreach side {-1 1} {
     reach $mirror_lines vdd [expr {$side * ($x_rail + 1.0)}]
@@ -810,8 +891,9 @@ foreach side {-1 1} {
 }
 
 # taps and the amplifier's well
-set icm_x [expr {max(abs([dict get [lindex $icm_cas 0] x1]), abs([dict get $icm_pair(elp) x1])) + 1.0}]
-foreach y [list $icm_tap0 [expr {[dict get $icm_tail(taila) top] + $rowgap / 2.0}] [expr {[dict get $icm_pair(elp) top] + $rowgap / 2.0}]] {
+set icm_x [expr {max(abs([dict get [lindex $icm_cas 0] x1]), abs([dict get $icm_pair(elp) x1]), [dict get $cpl_p x2], [dict get $gc x2]) + 1.0}]
+foreach y [list $icm_tap0 [expr {[dict get $icm_tail(taila) top] + $rowgap / 2.0}] [expr {[dict get $icm_pair(elp) top] + $rowgap / 2.0}] \
+    [expr {[dict get [lindex $icm_ncas 0] top] + $rowgap / 2.0}]] {
     tapline p -$icm_x $icm_x $y
 }
 set icm_ntaps [list [expr {$icm_well + $rowgap / 2.0}] [expr {[dict get $mirror top] + $rowgap / 2.0}] [expr {[dict get [lindex $icm_cas 0] top] + $rowgap / 2.0}]]
@@ -890,21 +972,28 @@ set ota_well [snap5 [expr {[dict get $in top] + $rowgap}]]
 # PMOS cascodes: M5 (A) and M6 (B) as islands, source on the left
 lassign [cascoderow ota_pcas $pmos [expr {[dict get $in top] + $rowgap}] vdd {foldn on} {foldp op}] pcas pcas_lines
 
-# folding sources: M3 (A) and M4 (B) share the source on vdd
+# Folding sources: M3 (A) and M4 (B) share the source on vdd, in two rows with a well tap
+# between them, because fingers of twice the height would put diffusion more than 15 um
+# from a tap (LU.3).
 lassign [sizes ota_fold] w l n
 set f [expr {double($w) / $n}]
-set y [rowabove [dict get [lindex $pcas 0] top] $pmos $f 1]
-lassign [pairrow $n foldn foldp vdd] letters nets
+lassign [pairrow [expr {$n / 2}] foldn foldp vdd] letters nets
 set count [llength $letters]
-set fold [fet ota_fold $pmos [expr {$f * $count}] $l $count 0 $y]
-set fold_lines [straps [list $fold $nets] [dict create vdd [expr {-$f / 2 + 1}] foldn 0 foldp [expr {$f / 2 - 1}]]]
-tie $fold 0 0
-tie $fold [expr {$count - 1}] $count
-bar $fold 1 [expr {$count - 2}] top
+set base [dict get [lindex $pcas 0] top]
+foreach row {1 2} {
+    set y [rowabove $base $pmos $f 1]
+    set fold($row) [fet ota_fold$row $pmos [expr {$f * $count}] $l $count 0 $y]
+    set fold_lines($row) [straps [list $fold($row) $nets] [dict create vdd [expr {-$f / 2 + 1}] foldn 0 foldp [expr {$f / 2 - 1}]]]
+    tie $fold($row) 0 0
+    tie $fold($row) [expr {$count - 1}] $count
+    bar $fold($row) 1 [expr {$count - 2}] top
+    set base [dict get $fold($row) top]
+}
+set fold_top $fold(2)
 
 # supply trunks and taps
-set x_vdd [snap5 [expr {[dict get $fold x2] + 1.0}]]
-set ota_top [snap5 [expr {[dict get $fold top] + $rowgap / 2.0}]]
+set x_vdd [snap5 [expr {[dict get $fold_top x2] + 1.0}]]
+set ota_top [snap5 [expr {[dict get $fold_top top] + $rowgap / 2.0}]]
 set nwell_y1 $ota_well
 set nwell_y2 [expr {$ota_top + 1.0}]
 rect nwell [expr {-$x_vdd - 1.0}] $nwell_y1 [expr {$x_vdd + 1.0}] $nwell_y2
@@ -919,7 +1008,8 @@ foreach y $ptaps {
 vwire m3 -$x_vss [lindex $ptaps 0] [lindex $ptaps end]
 vwire m3 $x_vss [lindex $ptaps 0] [lindex $ptaps end]
 
-set ntaps [list [expr {[dict get $in top] + 1.5 * $rowgap}] [expr {[dict get [lindex $pcas 0] top] + $rowgap / 2.0}] $ota_top]
+set ntaps [list [expr {[dict get $in top] + 1.5 * $rowgap}] [expr {[dict get [lindex $pcas 0] top] + $rowgap / 2.0}] \
+    [expr {[dict get $fold(1) top] + $rowgap / 2.0}] $ota_top]
 foreach y $ntaps {
     tapline n [expr {-$x_vdd - 0.4}] [expr {$x_vdd + 0.4}] $y
     v13 -$x_vdd $y
@@ -933,7 +1023,8 @@ foreach side {-1 1} {
     reach $ncas_lines vss [expr {$side * $x_vss}]
     reach $tail_lines vss [expr {$side * $x_vss}]
     reach $pcas_lines vdd [expr {$side * $x_vdd}]
-    reach $fold_lines vdd [expr {$side * $x_vdd}]
+    reach $fold_lines(1) vdd [expr {$side * $x_vdd}]
+    reach $fold_lines(2) vdd [expr {$side * $x_vdd}]
 }
 
 # risers between the rows
@@ -945,7 +1036,8 @@ vwire m3 $x_tail [reach $tail_lines tail $x_tail] [reach $in_lines tail $x_tail]
 foreach {net side} {foldn -1 foldp 1} {
     set x [expr {$side * $x_fold}]
     reach $pcas_lines $net $x
-    vwire m3 $x [reach $in_lines $net $x] [reach $fold_lines $net $x]
+    reach $fold_lines(1) $net $x
+    vwire m3 $x [reach $in_lines $net $x] [reach $fold_lines(2) $net $x]
 }
 foreach {net side} {on -1 op 1} {
     set x [expr {$side * $x_out}]
@@ -974,7 +1066,10 @@ set x_vbp $x_bias_vbp
 set y_cmc_ota [gv $sink 1 top]
 hwire m2 $y_cmc_ota $x_cmc [lindex [dict get $sink gates] 1] 0.32
 v23 $x_cmc $y_cmc_ota
-foreach {dev k net} [list [lindex $ncas 1] 0 vcn $tail 1 vbn [lindex $pcas 1] 0 vcp $fold 1 vbp] {
+set y [gv $fold(1) 1 top]
+hwire m2 $y [lindex [dict get $fold(1) gates] 1] $x_vbp 0.32
+v23 $x_vbp $y
+foreach {dev k net} [list [lindex $ncas 1] 0 vcn $tail 1 vbn [lindex $pcas 1] 0 vcp $fold(2) 1 vbp] {
     set y [gv $dev $k top]
     set x [set x_$net]
     hwire m2 $y [lindex [dict get $dev gates] $k] $x 0.32
@@ -1152,7 +1247,7 @@ lappend cm_x1(cmc) $x_cmc
 vwire m3 $x_vbn $y_vbn_icm $line1(vbn)
 v23 $x_vbn $line1(vbn)
 lappend cm_x1(vbn) $x_vbn
-vwire m3 $x_vcp $y_vcp_icm $y_gate(vcp)
+vwire m3 $x_vbp $y_vbp_icm $y_gate(vbp)
 foreach net [array names cm_x1] {
     set xs [lsort -real $cm_x1($net)]
     hwire m2 $line1($net) [lindex $xs 0] [lindex $xs end] 0.5
@@ -1234,3 +1329,4 @@ select top cell
 file mkdir build/layout
 gds write build/layout/chargeamp.gds
 quit -noprompt
+
