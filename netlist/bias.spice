@@ -12,7 +12,7 @@ xmnc1 vbn vcn n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 
 xmn1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit sink, Iu at 0.22 V
 xmn2 vbp vbn resistor vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four units of xmn1
 
-* Only xmn2 goes without a cascode, because vbp is about 0.4 V at ss_cold and leaves
+* Only xmn2 goes without a cascode, because vbp is about 0.5 V at ss_cold and leaves
 * no room for one. Its drain then follows vdd, which moves Iu by 3 to 4 % over 1.62 to 1.98 V.
 xr1 resistor vss vss sky130_fd_pr__res_high_po w=1 l=21.6 $ 7.4 kohm, Iu = 10 uA at tt
 
