@@ -17,7 +17,7 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff: extracted
+signoff: layout
 	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -29,8 +29,8 @@ layout:
 	$(MAGIC) layout/chargeamp.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
 
-# Magic's extraction of the drawn cell (signoff extract, fingers apart), then its fingers merged
-# by multiplier; the channel's rows run on the merged netlist (doc/notes/extracted-core-rows.md)
+# Magic's extraction of the drawn cell (signoff extract, fingers apart), then its fingers merged by
+# multiplier, for design runs of the channel on the drawn core (doc/notes/extracted-core-rows.md)
 extracted: layout
 	$(SIGNOFF) extract signoff/chargeamp.toml chargeamp
 	tclsh scripts/merge_fingers.tcl build/extracted/chargeamp.spice build/layout/chargeamp_merged.spice

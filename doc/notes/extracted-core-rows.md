@@ -36,3 +36,15 @@ The drift bench at ff, -40 C, 1.98 V on commit 288bee9 plus the script (signoff 
 | schematic | 226.05 mV | 223.97 mV | 0.926 % | 122 s |
 
 The merged netlist reads the unmerged one's sensitivity within 0.05 mV and its drift within 0.012 points, at 0.55 of its cost and 1.24 times the schematic's.
+
+### The supply bench on the drawn core
+
+The merged netlist was then tried as the channel's charge amplifier for every row (`make extracted`, and a copy of signoff/mekchop.toml whose chargeamp cell also names the layout and the merged netlist). On commit caf9210 the supply bench (signoff sim, CI's setting of gear at reltol = 1e-4) read:
+
+| corner | schematic | drawn core, merged |
+|---|---|---|
+| tt | 67.25 dB, -0.08 mV | 60.86 dB, 0.61 mV |
+| ss_cold | 68.62 dB, -2.93 mV | 67.34 dB, -2.22 mV |
+| ff_hot | 65.25 dB, 3.27 mV | 54.56 dB, 4.05 mV |
+
+At ff_hot the drawn core misses the supply row by 5.4 dB. The same bench was found not to be converged at this tolerance (doc/notes/simulation-rate.md), so the table cannot say how much of the gap is the layout's and how much the integrator's. The channel's rows therefore stay on the schematic, and `make extracted` stays a design-time target until the supply bench reads a converged line.

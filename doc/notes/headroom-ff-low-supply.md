@@ -19,3 +19,32 @@ Not taken yet; the row nonlinearity_fast_low_supply is listed in signoff/pending
 ### First attempt, not taken
 
 A rebudgeted stack was tried on a branch: the folding sources 1320/0.5 with 66 fingers at 110 uA, the PMOS cascodes 320/1, the NMOS cascodes 160/1, the output branch at 20 uA instead of 40, the input pair 360/0.5 at 90 uA, the bias units re-ratioed to match with a 9.4 kohm pcascode resistor, and a cascoded input CM amplifier. On the schematic it met this row (0.107 %), kept every output device 42 mV or more out of triode at full swing with 39.3 dB of loop gain at this crossing and 45 dB or more elsewhere, and raised the input CM loop to 48 dB (offset at ff_hot 0.08 mV instead of 2.96 mV). It was not taken, because the supply bench at ff_hot read 58.0 dB on it (supply bench from the worst divide-by-four state, schematic), where the current netlists read 60.2 dB, and the supply row must not fall. A trace of the 20 kHz line at the end of each half (op - on times the excitation's sign), on an earlier version of the attempt with a 10 uA output branch (57.8 dB), put 26 uV in op - on and only 0.6 uV in the inputs' common mode, so the line comes from the output side of the amplifier, not from the input CM residue. The next attempt starts from that trace.
+
+### Second attempt, not taken
+
+The second attempt is kept in the history as commits ae29691 to 0823620 (netlists) and aee9503 (layout), merged into main without their changes. Both PMOS devices of the output stack run near weak inversion there. Such a device needs about five thermal voltages across it for its full output resistance, however low its saturation voltage reads, so at 85 C the two devices need most of the 0.31 V that the high output leaves them. The attempt therefore cuts the current through the cascode and spends the rest on the input pair's gm.
+
+| device | today | second attempt |
+|---|---|---|
+| folding sources xm3, xm4 | 240/1, 120 uA | 1600/1 in 80 fingers of 20 um, 100 uA |
+| PMOS cascodes xm5, xm6 | 80/0.5, 40 uA | 320/1, 20 uA |
+| sinks xm9, xm10 | 20/1, 40 uA | 10/1 in the bias unit's 5 um fingers, 20 uA |
+| input pair xm1, xm2 | 40/0.5, 80 uA | 80/0.5, 80 uA |
+| bias PMOS units | 20/1 and 20/0.5 | 160/1, at the amplifier's densities |
+| pcascode resistor xr3 | 21 kohm | 11.2 kohm |
+| input CM amplifier | pairs into a cascoded PMOS mirror | NMOS cascodes on the pairs, their gate on a dense diode riding the tails, an lvt mirror with its own cascode bias |
+
+On the schematic (signoff sim, commit 0823620) it meets what the repair asks for. The headroom bench keeps every output device 73 mV or more out of triode at +-0.41 V at every corner and crossing, with the sources' saturation voltage at most 76.5 mV and the loop gain at full scale 40.4 dB at ff, 1.62 V, 85 C with low passives and 46.8 to 48.3 dB elsewhere. The linearity bench there reads 0.071 % (row nonlinearity_fast_low_supply, 0.5 % at most). The input CM loop reads 47.5 to 49.8 dB at DC at every corner and crossing. Sensitivity is 198.05, 175.65 and 225.7 mV at tt, ss_cold and ff_hot, noise 1.41 aF/rtHz at tt, and the reset loop's phase margin fell from 74 to 55 degrees at tt and 46 degrees at slow_passives_low.
+
+The layout (commit aee9503) draws the folding sources in two rows of 20 um fingers, because 40 um fingers put diffusion more than 15 um from a well tap (LU.3), and the new input CM devices around the existing rows. It passes DRC and LVS (signoff run signoff/chargeamp.toml --only drc,lvs) at 66,797 um2, 25 % more than today's cell, and the channel bench at tt on its extraction reads 196.57 mV and 0.665 mW.
+
+It was not taken because of the supply bench. With the switch-gate rail of commit 1c705fc (commit fd9c9f2 holds both), the channel with the drawn core reads (supply bench, gear, 290 us, five periods from 40 us, ngspice on signoff's flattened deck with signoff's start-up file, fingers merged by multiplier):
+
+| setting | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reltol = 1e-4, 50 ns step (CI's bench) | 58.22 dB, 0.61 mV | 39.02 dB, 2.97 mV | 64.54 dB, 1.01 mV |
+| reltol = 1e-4, 1 ns step | 59.13 dB, 0.81 mV | 45.83 dB, 0.36 mV | 62.12 dB, 1.16 mV |
+| reltol = 1e-5 | 68.63 dB, 0.91 mV | 42.83 dB, 0.70 mV | 61.61 dB, 1.30 mV |
+| reltol = 1e-6 | 67.16 dB, 0.95 mV | 44.81 dB, 0.40 mV | 64.29 dB, 1.31 mV |
+
+At ss_cold the line sits near 45 dB at every setting, so it is the circuit's and not the integrator's. On the schematic with the same rail the supply bench at ss_cold read 52.65 dB and -1.37 mV (CI's setting), and the schematic of commit 0823620 without the new rail read 49.8, 73.8 and 64.7 dB at reltol 1e-4, 1e-5 and 1e-6. A trace on the schematic at ss_cold (nodes read 10 ns before each reset, times the excitation's sign) put 92.5 uV of the line in op - on, 1.1 uV in the inputs' common mode and 2.4 uV on icm, in quadrature with the tone, so it comes from the output side and follows the rate of change of vdd. Ideal 50 pF from vbp or from vcp to vdd left it in place. The extraction puts 137 and 150 fF from vdd on the two folding nodes (the sources' drain junctions in their well) and 4.1 and 3.3 fF on elp and eln. The path is not found, so the row nonlinearity_fast_low_supply and the input CM loop gain stay in signoff/pending.

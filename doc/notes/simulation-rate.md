@@ -172,3 +172,7 @@ No setting was found that passes. Today's setting moves by 5.2 dB on tt sample 9
 Within any tolerance, a run must contain two whole tone periods after the output has settled to its offset. With today's start that is about 170 us of the 290 us (Hann over two periods from 70 us), and neither the window nor the start levers above shortened the lead-in further. The early microseconds cost more than the settled part, so we expect that cut to save about a third, not half (not timed side by side).
 
 The next steps are to find where sample 9's line stops moving with the tolerance (1e-7, or trapezoidal integration at 1e-6, which ran 23 % faster than gear at ff_hot above), and to trace which node the integration error comes from, since a tolerance for that part of the circuit alone may cost less than a tighter reltol everywhere. The bench is unchanged.
+
+### Other circuits
+
+The same test on the second headroom attempt (doc/notes/headroom-ff-low-supply.md) shows how far the bench can stray. Its schematic at ss_cold (commit 0823620) read 49.8, 73.8 and 64.7 dB at reltol 1e-4, 1e-5 and 1e-6, and with its core drawn and the new rail (commit fd9c9f2) tt read 58.2, 68.6 and 67.2 dB. A 1 ns maximum step at reltol = 1e-4 left tt at 59.1 dB and cost 2.5 times the 50 ns bench, so the step is not the lever, the tolerance is. The offset moved as well, by up to 2.6 mV at ss_cold between 1e-4 and 1e-6 on the drawn core. Every supply row of CI, and every supply figure in these notes read at 1e-4, therefore carries an integration error that can reach tens of dB where the line is near or under 20 uV.
