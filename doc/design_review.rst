@@ -128,14 +128,18 @@ other blocks are schematics in every run.
      - Output headroom at ff, 1.62 V, 85 C with low passives: the PMOS cascode of the high
        output leaves saturation at +0.41 V, and the nonlinearity is 0.794 %.
      - serious
-     - None taken yet. A rebudgeted output stack met the row but lowered the supply
-       rejection at ff_hot, so it was set aside.
+     - None taken yet. Two rebudgeted output stacks met the row on the schematic, and
+       both were set aside for the supply row.
      - Headroom bench at ff_hot with vdd = 1.62 V (signoff sim, schematic, commit a3aa38e):
        PMOS cascode 50.7 mV inside triode, loop gain at full swing 13.7 dB. The attempt read
        0.107 % on the linearity bench and 58.0 dB on the supply bench at ff_hot
        (doc/notes/headroom-ff-low-supply.md). ``make crossings`` on commit 990945e also
-       finds the cascode 31.7 mV out of triode at ss, 1.62 V, -40 C with low passives. The
-       row nonlinearity_fast_low_supply and these cases are listed in signoff/pending.
+       finds the cascode 31.7 mV out of triode at ss, 1.62 V, -40 C with low passives. A
+       second attempt (commit 0823620, schematic) read 0.071 % with every output device
+       73 mV or more out of triode at every corner and crossing, and was drawn (commit
+       aee9503, DRC and LVS clean), but the channel with that core read about 45 dB of
+       supply rejection at ss_cold at reltol 1e-4, 1e-5 and 1e-6. The row
+       nonlinearity_fast_low_supply and these cases are listed in signoff/pending.
    * - 11
      - The in+ reset was slower than the amplifier branch, so its residue followed vdd.
      - serious
@@ -160,7 +164,10 @@ other blocks are schematics in every run.
        the rail (commit 1d0d745). Larger or smaller CMFB parts alone reached 59.2 to
        59.8 dB. ``make mismatch`` read 53.6 dB at worst at ff_hot before the rail (commit
        51dd05b) and 56.2 dB with 3 of 30 under 60 dB with it (commit b788968,
-       doc/mismatch.txt); at tt sample 9 reads 59.8 dB. Listed in signoff/pending.
+       doc/mismatch.txt); at tt sample 9 reads 59.8 dB. A rail whose amplifier follows vdd
+       (commit 1c705fc) takes ff_hot sample 6 to 69.9 dB and leaves sample 9 at 59.6 dB.
+       The same sample reads 65.0 and 67.0 dB at reltol 1e-5 and 1e-6 (commit 288bee9), so
+       the bench, not only the circuit, is under review. Listed in signoff/pending.
    * - 13
      - CI did not reach the 200 CPU-minute budget, and the supply figure looked unconverged.
      - serious
@@ -170,7 +177,10 @@ other blocks are schematics in every run.
        and in the worst state also at 1e-4 (doc/notes/simulation-rate.md). Side by side at
        ff_hot the bench costs 0.74 of the earlier one, short of the half aimed at. Three
        periods in place of five, read from the CI run's waveforms, came out up to 4.1 dB
-       optimistic, so the window stays.
+       optimistic, so the window stays. The bench is not converged at reltol = 1e-4 (tt
+       sample 9 reads 59.8, 65.0 and 67.0 dB at 1e-4, 1e-5 and 1e-6), and a tighter
+       tolerance costs 2.4 and 4.3 times as much, so neither repair is done. Listed in
+       signoff/pending.
    * - 14
      - Leakage across the signal has the sign of S, so the demodulator keeps it.
      - serious
@@ -182,10 +192,12 @@ other blocks are schematics in every run.
      - The input CM loop had 22 to 23 dB of gain, and its residue of the cap corners' e·Vp
        lands twice in op - on as an offset that moves with vdd.
      - serious
-     - None taken yet; the cascoded amplifier of the headroom attempt reached 48 dB and was
-       set aside with it.
+     - None taken yet; the cascoded amplifiers of both headroom attempts reached 48 dB
+       or more and were set aside with them.
      - Loop bench at tt (signoff sim, schematic, commit a3aa38e): 22.9 dB. Offset at ff_hot
-       2.96 mV on the supply bench (schematic, commit 86af8cd). Listed in signoff/pending.
+       2.96 mV on the supply bench (schematic, commit 86af8cd). The second attempt's
+       amplifier read 47.5 to 49.8 dB at every corner and crossing (commit 0823620,
+       schematic). Listed in signoff/pending.
    * - 16
      - The OTA sits in unity feedback through the reset switch during the reset, a loop no
        bench showed.
