@@ -93,9 +93,11 @@ the wrong output).
 
 `signoff run signoff/chargeamp.toml` simulates the channel with the cell extracted by Magic
 (capacitance only), every finger a device of its own. The channel's own rows in
-signoff/mekchop.toml still run on the schematic of the charge amplifier: the extraction runs the
-channel bench 1.8 times slower, and a faster netlist with the fingers merged failed the drift row
-at one point (doc/notes/extracted-core-rows.md). This is listed in signoff/pending.
+signoff/mekchop.toml still run on the schematic of the charge amplifier. `make extracted` writes
+Magic's extraction with the fingers of each device merged by multiplier
+(scripts/merge_fingers.tcl), which runs at 1.24 times the schematic's cost where the unmerged
+extraction runs at 2.3 times, but on it the supply bench read 54.6 dB at ff_hot, and that bench is
+not converged (doc/notes/extracted-core-rows.md). This is listed in signoff/pending.
 doc/notes/layout-*.md describe what the first extraction showed and how the layout was changed.
 
 ![Charge amplifier layout](doc/plots/chargeamp_layout.png)
@@ -138,8 +140,10 @@ The channel bench runs at about 28 s of one core per 100 us at tt with trapezoid
 a 25 ns maximum step (commit e9dca1e). The supply and fold benches run gear at reltol = 1e-4,
 because a 60 dB tone is a 20 uV line. The supply bench now runs 290 us with a 50 ns maximum step
 from a fixed divide-by-four state; side by side at ff_hot it costs 0.74 of the earlier 370 us bench
-(241 against 327 s), short of the half that was aimed at. doc/notes/simulation-rate.md has the
-convergence runs and the settings that were rejected.
+(241 against 327 s), short of the half that was aimed at. Its 20 kHz line is not converged at
+reltol = 1e-4: the worst tt sample reads 59.8, 65.0 and 67.0 dB at 1e-4, 1e-5 and 1e-6, and the
+tighter tolerances cost 2.4 and 4.3 times as much per run. doc/notes/simulation-rate.md has the
+convergence runs and the settings that were rejected, and signoff/pending lists the bench.
 
 The whole `.ci/run` took 29.0 min on this machine's 8 cores (commit 6a1b286, in a fresh clone with
 an empty HOME and nothing else running), with 210.8 CPU minutes of user and 0.6 of system time
