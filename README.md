@@ -27,7 +27,7 @@ sensors" (IET Science, Measurement and Technology, 2021), Section 3.1.2.
 
 ## Results
 
-Figures from the CI run of `make test` on commit b788968 (.ci/run in a fresh clone with an empty
+Figures from the CI run of `make test` on commit 76ab06f (.ci/run in a fresh clone with an empty
 HOME). The channel's rows run on the schematic of every block; the drawn charge amplifier has its
 own configuration, whose sensitivity row runs on the extracted core. The limits are the
 specification's; the full tables are `build/signoff/mekchop/spec/table.md` and
@@ -35,23 +35,23 @@ specification's; the full tables are `build/signoff/mekchop/spec/table.md` and
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| sensitivity per +100 fF, schematic | 170 to 230 mV | 198.1 | 175.6 | 224.2 | met |
-| sensitivity per +100 fF, charge amplifier extracted | 170 to 230 mV | 195.4 | 173.5 | 220.9 | met |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.25 to 0.11 | -0.26 to 0.15 | -0.19 to 0.93 | met |
+| sensitivity per +100 fF, schematic | 170 to 230 mV | 198.0 | 175.3 | 224.3 | met |
+| sensitivity per +100 fF, charge amplifier extracted | 170 to 230 mV | 195.4 | 173.2 | 220.9 | met |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.21 to 0.15 | -0.42 to 0.13 | -0.19 to 0.96 | met |
 | offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -2.00 to 2.17 | | | met, stretch met |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 66.8 | 68.3 | 66.0 | met |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 59.8 | | | missed, 1 of 30 under, pending |
-| nonlinearity over +-360 fF | 0.5 % max | 0.137 | 0.103 | 0.189 | met |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 67.2 | 68.6 | 65.3 | met |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 59.6 | | | missed, 1 of 30 under, pending |
+| nonlinearity over +-360 fF | 0.5 % max | 0.138 | 0.105 | 0.194 | met |
 | the same at ff, 1.62 V, 85 C | 0.5 % max | | | 0.821 | missed, pending |
 | input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.26 | 0.98 | 1.54 | met |
-| power from supply and references | 1.6 mW max | 0.686 | | | met; the row is at tt |
+| power from supply and references | 1.6 mW max | 0.687 | | | met; the row is at tt |
 | differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.6 | 89.5 | 89.8 | met |
 | output CM loop phase margin | 60 deg min | 105.8 | 104.8 | 106.9 | met |
 | input CM loop phase margin | 60 deg min | 94.1 | 93.9 | 94.5 | met |
 | bias start-up time after a 10 ms ramp | 50 us max | 0 | 0 | 0 | met |
 | bias reference current at the end of start-up | 1 uA min | 9.99 | 7.56 | 13.18 | met |
 | model sensitivity against the transistors | 2 % max | | | | open: no model yet |
-| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 18.6 | 15.2 | 18.3 | missed, gates nothing |
+| 510 kHz supply tone folded to 10 kHz (stretch) | 40 dB min | 18.7 | 15.3 | 18.2 | missed, gates nothing |
 
 The supply bench now starts the phase generator's divide-by-four in its worst power-up state
 (doc/notes/simulation-rate.md). The earlier bench let the operating point choose a state and read
@@ -62,10 +62,15 @@ bench (bench/rail.sp, signoff sim, schematic, commit b788968) reads 75.2 degrees
 at tt and 66.3 at ff_hot, 38 and 42 dB of rejection at 20 kHz, and at ss_cold the rail sits 9.6 mV
 under vdd with the pass device fully on. That took the earlier worst sample from 58.9 to 65.4 dB
 and ff_hot from 61.6 to 66.0 dB, but sample 9 now reads 59.8 dB (doc/notes/supply-line-trace.md).
+The rail's amplifier now lets its output follow vdd as the pass device's gate must (commit 1c705fc):
+48.5 dB of rejection at 20 kHz at tt and 51.5 dB at ff_hot, which takes ff_hot sample 6 from 56.2
+to 69.9 dB and leaves tt sample 9 at 59.6 dB. These supply figures are read at reltol = 1e-4, where
+the bench is not converged: tt sample 9 of commit 288bee9 reads 65.0 and 67.0 dB at 1e-5 and 1e-6
+(doc/notes/simulation-rate.md).
 The same 30 samples at ss_cold and ff_hot (`make mismatch`, doc/mismatch.txt, commit b788968)
 read 61.5 dB and 56.2 dB at worst, with 3 of the ff_hot samples under 60 dB.
-Since the rail went in, the nonlinearity reads 0.137 % at tt and 0.189 % at ff_hot (0.100 and
-0.057 % before) and the drift 0.93 % at ff, -40 C, 1.98 V, all inside their limits. Above 1.62 V
+Since the rail went in, the nonlinearity reads 0.138 % at tt and 0.194 % at ff_hot (0.100 and
+0.057 % before) and the drift 0.96 % at ff, -40 C, 1.98 V, all inside their limits. Above 1.62 V
 the switches' gates now stop at 1.6 V, which raises their resistance there; that this is the
 cause has not been checked on its own. The phase generator, switches and settling are checked by block
 benches that no row uses (`make bench BENCH=switches`, `phasegen_timing`, `settling`, `headroom`);
@@ -145,8 +150,8 @@ reltol = 1e-4: the worst tt sample reads 59.8, 65.0 and 67.0 dB at 1e-4, 1e-5 an
 tighter tolerances cost 2.4 and 4.3 times as much per run. doc/notes/simulation-rate.md has the
 convergence runs and the settings that were rejected, and signoff/pending lists the bench.
 
-The whole `.ci/run` took 29.0 min on this machine's 8 cores (commit 6a1b286, in a fresh clone with
-an empty HOME and nothing else running), with 210.8 CPU minutes of user and 0.6 of system time
-(`time bash .ci/run`), the same verdict and figures as the run of commit b788968 (27.6 min). The
-run of commit 2b2f594, before the switch-gate rail, took 24.8 min and 177.4 CPU minutes, so CI now
-sits near its 30-minute aim and over the plan's 200 CPU minutes.
+The whole `.ci/run` took 28.9 min on this machine's 8 cores (commit 76ab06f, in a fresh clone with
+an empty HOME and nothing else running), with 208.3 CPU minutes of user and 0.6 of system time
+(`time bash .ci/run`). The run of commit 6a1b286 took 29.0 min and 210.8 CPU minutes, and the run
+of commit 2b2f594, before the switch-gate rail, 24.8 min and 177.4 CPU minutes, so CI sits near its
+30-minute aim and over the plan's 200 CPU minutes.

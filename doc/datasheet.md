@@ -19,34 +19,37 @@ two reference pins, never from the supply.
 
 ## Operating figures
 
-Figures from the CI run of commit b788968 (the README's results), over the specification's corners:
+Figures from the CI run of commit 76ab06f (the README's results), over the specification's corners:
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
 low). Every figure is the schematic's except the second line, which runs the channel with the
 charge amplifier extracted from its layout.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 198.1 | 175.6 | 224.2 |
-| the same, charge amplifier extracted (mV) | 170 to 230 | 195.4 | 173.5 | 220.9 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.25 to 0.11 | -0.26 to 0.15 | -0.19 to 0.93 |
+| sensitivity per +100 fF (mV) | 170 to 230 | 198.0 | 175.3 | 224.3 |
+| the same, charge amplifier extracted (mV) | 170 to 230 | 195.4 | 173.2 | 220.9 |
+| sensitivity change over supply and temperature (%) | +-2 | -0.21 to 0.15 | -0.42 to 0.13 | -0.19 to 0.96 |
 | offset, mean and 3 sigma of 30 samples (mV) | +-15 | -2.00 to 2.17 | | |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 66.8 | 68.3 | 66.0 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 59.8, unmet | | |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.137 | 0.103 | 0.189 |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 67.2 | 68.6 | 65.3 |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 59.6, unmet | | |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.138 | 0.105 | 0.194 |
 | the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.821, unmet |
 | input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.26 | 0.98 | 1.54 |
-| power from supply and references (mW) | 1.6 max | 0.686 | | |
-| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 18.6 | 15.2 | 18.3 |
+| power from supply and references (mW) | 1.6 max | 0.687 | | |
+| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 18.7 | 15.3 | 18.2 |
 
 The supply rejection is read with the phase generator's divide-by-four started in its worst
 power-up state, because the line depends on where the hub ADC's tracking falls against the
 halves. Its worst mismatch sample at tt misses 60 dB, and at ff, 1.62 V, 85 C the OTA's PMOS
 cascode leaves saturation at the top of the swing (doc/notes/headroom-ff-low-supply.md). Both
 misses are listed in signoff/pending. The switches' gates swing to an internal 1.6 V rail, not
-to vdd, which passes 38 to 42 dB less of a 20 kHz supply tone into their charge injection (rail
-bench at tt and ff_hot). At 1.62 V the rail sits about 10 mV under vdd and follows it. The same 30 mismatch samples at ss_cold and ff_hot
+to vdd, which passes 48.5 to 51.5 dB less of a 20 kHz supply tone into their charge injection
+(rail bench at tt and ff_hot, schematic, commit 1c705fc). At 1.62 V the rail sits about 10 mV under vdd and follows it. The supply figures above are read at
+reltol = 1e-4, where the supply bench is not converged: its worst tt sample of commit 288bee9
+reads 59.8, 65.0 and 67.0 dB at 1e-4, 1e-5 and 1e-6, and other runs move by more in either
+direction (doc/notes/simulation-rate.md), so they can be several dB off. The same 30 mismatch samples at ss_cold and ff_hot
 (doc/mismatch.txt, commit b788968) reach 61.5 dB at worst at ss_cold, but at ff_hot 3 of them
-miss 60 dB (56.2 dB at worst) and the offset spans 1.0 to 6.1 mV as mean and 3 sigma. The noise is an estimate: ngspice has no periodic noise
+miss 60 dB (56.2 dB at worst, sample 6, which reads 69.9 dB with the rail of commit 1c705fc) and the offset spans 1.0 to 6.1 mV as mean and 3 sigma. The noise is an estimate: ngspice has no periodic noise
 analysis, so each phase gets a .noise from 200 kHz up and the post-processor folds the sampled
 parts (scripts/noise.tcl).
 
