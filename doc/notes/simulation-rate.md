@@ -176,3 +176,15 @@ The next steps are to find where sample 9's line stops moving with the tolerance
 ### Other circuits
 
 The same test on the second headroom attempt (doc/notes/headroom-ff-low-supply.md) shows how far the bench can stray. Its schematic at ss_cold (commit 0823620) read 49.8, 73.8 and 64.7 dB at reltol 1e-4, 1e-5 and 1e-6, and with its core drawn and the new rail (commit fd9c9f2) tt read 58.2, 68.6 and 67.2 dB. A 1 ns maximum step at reltol = 1e-4 left tt at 59.1 dB and cost 2.5 times the 50 ns bench, so the step is not the lever, the tolerance is. The offset moved as well, by up to 2.6 mV at ss_cold between 1e-4 and 1e-6 on the drawn core. Every supply row of CI, and every supply figure in these notes read at 1e-4, therefore carries an integration error that can reach tens of dB where the line is near or under 20 uV.
+
+### Trapezoidal integration at tighter tolerances
+
+The same test on the circuit of commit 76ab06f (the switch-gate rail of commit 1c705fc, schematic), on copies of signoff's flattened supply decks with only the integration line changed, seven runs side by side on this machine's 8 cores:
+
+| run | gear 1e-4 (CI) | gear 1e-5 | gear 1e-6 | trap 1e-5 | trap 1e-6 |
+|---|---|---|---|---|---|
+| tt sample 9 | 59.63 dB | 65.54 dB, 804 s | 66.92 dB, 1339 s | 66.90 dB, 601 s | 67.24 dB, 1063 s |
+| ss_cold | 68.62 dB | 73.33 dB, 782 s | 74.80 dB, 1345 s | 73.85 dB, 510 s | 75.15 dB, 995 s |
+| ff_hot | 65.25 dB | | | 66.04 dB, 506 s | 65.33 dB, 954 s |
+
+Gear and trapezoidal integration agree within 0.35 dB at 1e-6, and trapezoidal integration at 1e-5 is 0.35, 1.30 and 0.71 dB from it, at about 0.75 of gear's cost at 1e-5 and 0.45 of gear's at 1e-6. The offsets agree within 0.02 mV from 1e-5 on. So trapezoidal integration at 1e-5 comes near the 0.5 dB test but does not pass it at ss_cold and ff_hot, and it costs about twice CI's bench. On every converged reading here the worst tt sample reads about 67 dB, 7 dB above what CI reads for it.
