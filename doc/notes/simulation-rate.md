@@ -187,4 +187,4 @@ The same test on the circuit of commit 76ab06f (the switch-gate rail of commit 1
 | ss_cold | 68.62 dB | 73.33 dB, 782 s | 74.80 dB, 1345 s | 73.85 dB, 510 s | 75.15 dB, 995 s |
 | ff_hot | 65.25 dB | | | 66.04 dB, 506 s | 65.33 dB, 954 s |
 
-Gear and trapezoidal integration agree within 0.35 dB at 1e-6, and trapezoidal integration at 1e-5 is 0.35, 1.30 and 0.71 dB from it, at 0.65 to 0.75 of gear's cost at 1e-5 and 0.38 to 0.45 of gear's at 1e-6. The offsets agree within 0.02 mV from 1e-5 on. So trapezoidal integration at 1e-5 comes near the 0.5 dB test but does not pass it at ss_cold and ff_hot, and it costs about twice CI's bench, whose runs took 270 to 336 s side by side in the convergence section above (not timed side by side with these). On every converged reading here the worst tt sample reads about 67 dB, 7 dB above what CI reads for it.
+Gear and trapezoidal integration agree within 0.35 dB at 1e-6, and trapezoidal integration at 1e-5 is 0.35, 1.30 and 0.71 dB from it, at 0.65 to 0.75 of gear's cost at 1e-5 and 0.38 to 0.45 of gear's at 1e-6. The offsets agree within 0.02 mV from 1e-5 on. So trapezoidal integration at 1e-5 comes near the 0.5 dB test but does not pass it at ss_cold and ff_hot, and it costs about twice CI's bench, whose runs took 270 to 336 s side by side in the convergence section above (not timed side by side with these). Gear at 1e-7 on tt sample 9 read 67.45 dB and 0.2597 mV (2397 s, run beside the others), within 0.55 dB of both 1e-6 readings and of trapezoidal integration at 1e-5, so that sample's line is about 67.2 dB, 7.6 dB above what CI reads for it.
