@@ -2,9 +2,9 @@ Mekchop channel at dC = 0 with a 20 mV, 510 kHz supply tone, folded to 10 kHz
 .param start_out=0 tone=20m ftone=510k tdelay=10u
 * The tone starts at 10 us; one period of the 10 kHz fold product from 50 us is measured.
 .include rig.spice
-* A 60 dB tone rejection is a 20 uV line, below what the channel benches' tolerances resolve
-* (they read 48.7 dB where gear at reltol=1e-4 and a trapezoidal run at chgtol=1e-15 both read 69.6).
-.option method=gear reltol=1e-4
+* The supply bench's setting: a line of tens of uV needs the truncation-error bound tightened
+* (doc/notes/simulation-rate.md).
+.option method=trap reltol=1e-4 trtol=0.5
 
 .include divider_start.spice
 

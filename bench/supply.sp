@@ -5,9 +5,11 @@ Mekchop channel at dC = 0: offset and a 20 mV, 20 kHz supply tone
 * the rest of the start-up out of it.
 .param start_out=0 tone=20m ftone=20k tdelay=0
 .include rig.spice
-* Gear at reltol = 1e-4 with a 50 ns maximum step reads the 20 kHz line of the ff_hot channel
-* within 0.4 dB of gear at 1e-5 and 1e-6 (doc/notes/simulation-rate.md).
-.option method=gear reltol=1e-4
+* A line of tens of uV is at the integrator's mercy: gear at reltol = 1e-4 read one mismatch sample
+* 7.6 dB low. Trapezoidal integration with the truncation-error bound tightened (trtol = 0.5) reads
+* the line within 1 dB of the mean of trapezoidal at 1e-6 and gear at 1e-7 at every corner and on
+* the worst sample (doc/notes/simulation-rate.md).
+.option method=trap reltol=1e-4 trtol=0.5
 
 .include divider_start.spice
 
