@@ -17,7 +17,8 @@ test: tcl-tests signoff
 tcl-tests:
 	@tclsh tests/run.tcl
 
-signoff: layout
+# The channel's rows run on the extracted core with its fingers merged (make extracted).
+signoff: extracted
 	$(SIGNOFF) run signoff/chargeamp.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -30,7 +31,7 @@ layout:
 	@test -s build/layout/chargeamp.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # Magic's extraction of the drawn cell (signoff extract, fingers apart), then its fingers merged by
-# multiplier, for design runs of the channel on the drawn core (doc/notes/extracted-core-rows.md)
+# multiplier: the netlist that the channel's rows simulate (doc/notes/extracted-core-rows.md)
 extracted: layout
 	$(SIGNOFF) extract signoff/chargeamp.toml chargeamp
 	tclsh scripts/merge_fingers.tcl build/extracted/chargeamp.spice build/layout/chargeamp_merged.spice
@@ -40,11 +41,11 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/chargeamp.gds doc/plots/chargeamp_layout.png 420
 
 # the channel at one corner: sensitivity and power
-channel:
+channel: extracted
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches once at the crossings; the figures are kept in doc/crossings.txt
@@ -64,7 +65,7 @@ crossings:
 
 # the supply bench's 30 mismatch samples at the two outer corners, outside CI; kept in doc/mismatch.txt
 MISMATCH_CORNERS := ss_cold ff_hot
-mismatch:
+mismatch: extracted
 	@mkdir -p build/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
 		rm -f build/signoff/mekchop.sim.supply/spec/table.md; \
@@ -83,3 +84,4 @@ plots: channel
 
 clean:
 	rm -rf build
+

@@ -1,10 +1,6 @@
-* charge amplifier of half H, built from the chargeamp cell's own parts with its loops opened
+* charge amplifier of half H with its loops opened
 * A series source at each loop's amplifier input breaks it. The parts and sizes are those of
 * the chargeamp cell, which must be kept in step.
-.include ../netlist/ota.spice
-.include ../netlist/cmfb.spice
-.include ../netlist/icmfb.spice
-.include ../netlist/switch.spice
 .include sensor.spice
 
 * supply, references, phases of half H
@@ -21,25 +17,37 @@ vph1 ph1 0 {vdd}
 vph1b ph1b 0 0
 vph2 ph2 0 0
 vph2b ph2b 0 {vdd}
+vexc exc 0 {vdd}
+vexcb excb 0 0
 vaccel accel 0 0
 
 xbias vdd 0 vbn vbp vcn vcp bias
 
-* differential loop, opened at the OTA's negative input
-xota vdd 0 elp inn_gate op on cmc_gate vbn vbp vcn vcp ota
+* loop openings
+* differential loop at the OTA's negative input
 vdm inn_gate eln dc 0 ac {dm_ac}
-
-* output CM loop, opened at the sink gates, with a replica of their load
-xcmfb vdd 0 op on vcm cmc ph1 ph1b ph2 ph2b vbn cmfb
+* output CM loop at the sink gates, whose load on cmc is copied with the drains on sink
 vcmi cmc_gate cmc dc 0 ac {cm_ac}
 vsink sink 0 0.2
-xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
-xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
-
-* input CM loop, opened at its sensing gates
-xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp vcp icmfb
+* input CM loop at its sensing gates
 vicp elp_sense elp dc 0 ac {icm_ac}
 vicn eln_sense eln dc 0 ac {icm_ac}
+
+* begin amplifier parts
+* The loop and noise benches run through scripts/open_loops.tcl, which puts the chargeamp cell
+* from signoff (extracted or schematic) in place of everything down to "end amplifier parts",
+* with the same gates moved to the same nets. The headroom bench and make crossings use these
+* parts as they stand.
+.include ../netlist/ota.spice
+.include ../netlist/cmfb.spice
+.include ../netlist/icmfb.spice
+.include ../netlist/switch.spice
+
+xota vdd 0 elp inn_gate op on cmc_gate vbn vbp vcn vcp ota
+xcmfb vdd 0 op on vcm cmc ph1 ph1b ph2 ph2b vbn cmfb
+xload1 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
+xload2 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=4.35 pd=22.9 ps=34.35
+xicm vdd 0 elp_sense eln_sense vcm icm rst rstb vbn vbp vcp icmfb
 
 * Cf, Ci pair, cancellation pair and dummy, as in the cell: 0.5 pF units
 xcf1 eln op sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -77,9 +85,12 @@ xcd2 vcm on sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xs1 eln op rst rstb vdd 0 switch_cf_reset
 xs2 vcm elp rst rstb vdd 0 switch_vcm_reset
 
-* drives of half H: mass on vrefh, cancellation plates on vrefl
-rmass mass vrefh 50
+* cancellation plates on vrefl, where the cell's own drive puts them while exc is high
 rcdrv cdrv vrefl 50
+* end amplifier parts
+
+* proof mass on vrefh
+rmass mass vrefh 50
 xsens mass elp eln accel sensor
 
 * demodulator sampling capacitors on the outputs
