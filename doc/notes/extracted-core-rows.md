@@ -48,3 +48,7 @@ The merged netlist was then tried as the channel's charge amplifier for every ro
 | ff_hot | 65.25 dB, 3.27 mV | 54.56 dB, 4.05 mV |
 
 At ff_hot the drawn core misses the supply row by 5.4 dB. The same bench was found not to be converged at this tolerance (doc/notes/simulation-rate.md), so the table cannot say how much of the gap is the layout's and how much the integrator's. The channel's rows therefore stay on the schematic, and `make extracted` stays a design-time target until the supply bench reads a converged line.
+
+### Every row on the drawn core
+
+Once the supply bench was converged (doc/notes/simulation-rate.md, the converged setting), the merged extraction was judged again on that bench. At ff_hot it reads signoff's own extraction, fingers apart, within 0.16 dB (64.60 against 64.44 dB, and 57.95 against 57.88 dB at 1.62 V and 85 C), so the 54.56 dB of the table above was the integrator's. The channel configuration now gives the chargeamp cell its layout and this netlist as its extraction, and `make test` builds it before signoff. The loop and noise benches open the loops inside the same cell (scripts/open_loops.tcl finds the devices by their nets), so they run on the extraction too. The start-up bench runs the bias alone, which is not drawn.

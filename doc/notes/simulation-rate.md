@@ -188,3 +188,30 @@ The same test on the circuit of commit 76ab06f (the switch-gate rail of commit 1
 | ff_hot | 65.25 dB | | | 66.04 dB, 506 s | 65.33 dB, 954 s |
 
 Gear and trapezoidal integration agree within 0.35 dB at 1e-6, and trapezoidal integration at 1e-5 is 0.35, 1.30 and 0.71 dB from it, at 0.65 to 0.75 of gear's cost at 1e-5 and 0.38 to 0.45 of gear's at 1e-6. The offsets agree within 0.02 mV from 1e-5 on. So trapezoidal integration at 1e-5 comes near the 0.5 dB test but does not pass it at ss_cold and ff_hot, and it costs about twice CI's bench, whose runs took 270 to 336 s side by side in the convergence section above (not timed side by side with these). Gear at 1e-7 on tt sample 9 read 67.45 dB and 0.2597 mV (2397 s, run beside the others), within 0.55 dB of both 1e-6 readings and of trapezoidal integration at 1e-5, so that sample's line is about 67.2 dB, 7.6 dB above what CI reads for it.
+
+## Supply bench: the converged setting
+
+The supply and fold benches now run trapezoidal integration at reltol = 1e-4 with trtol = 0.5. trtol scales the bound on each time step's truncation error (ngspice's default is 7) without tightening every Newton iteration as reltol does. A setting passes when its 20 kHz line lies within 1 dB of the reference, the mean of trapezoidal integration at reltol = 1e-6 and gear at 1e-7, since those two differ by up to 0.5 dB themselves. Figures near the limit are therefore read to about 1 dB.
+
+Runs on copies of signoff's flattened supply and fold decks (commit c7de2d3, schematic, signoff's start-up file, one thread each, only the .option line changed; tt sample 9 is seed 9 with mismatch on, as signoff draws it). The references marked (a) are the runs of the previous section on commit 76ab06f, whose netlists and decks are the same.
+
+| run | gear 1e-4 (old CI) | trap 1e-4, trtol 0.5 | trap 1e-6 | gear 1e-7 | reference | difference |
+|---|---|---|---|---|---|---|
+| supply, tt | 67.25 dB | 69.88 dB | 69.62 dB | 69.30 dB | 69.46 dB | +0.42 dB |
+| supply, tt sample 9 | 59.63 dB (CI of 76ab06f) | 66.40 dB | 67.24 dB (a) | 67.45 dB (a) | 67.35 dB | -0.95 dB |
+| supply, ss_cold | 68.62 dB (CI of 76ab06f) | 74.54 dB | 75.15 dB (a) | 75.15 dB | 75.15 dB | -0.61 dB |
+| supply, ff_hot | 65.25 dB (CI of 76ab06f) | 65.66 dB | 65.33 dB (a) | 65.22 dB | 65.28 dB | +0.38 dB |
+| fold, tt | 18.72 dB | 18.75 dB | 18.75 dB | 18.73 dB | 18.74 dB | +0.01 dB |
+
+The offsets agree within 0.03 mV between the setting and the references. The third design review also ran trapezoidal integration at 1e-4 with trtol = 1 (66.77, 73.95 and 64.53 dB on tt sample 9, ss_cold and ff_hot) and at reltol = 5e-5 with trtol = 1 (66.46, 74.25 and 65.58 dB). trtol = 1 misses ss_cold by more than 1 dB, and 5e-5 costs as much as trtol = 0.5, so trtol = 0.5 is the cheapest setting that passes.
+
+Cost, for runs started together on this machine with other work on it: the supply deck at tt took 460 s of one core against 312 s at gear 1e-4 (1.47 times), and the fold deck 283 against 181 s (1.56 times). Trapezoidal integration at 1e-6 took 849 s and gear at 1e-7 1982 s on the same deck.
+
+## The extracted core under every row
+
+With every row on the drawn charge amplifier, the channel's runs simulate the extraction with its fingers merged by multiplier (`make extracted`). On the supply bench at ff_hot and at the new setting (signoff sim supply --corner ff_hot on the netlists of commit c7de2d3 with the setting of commit 4c0b8f0, both runs started together), it reads signoff's own extraction within the setting's accuracy:
+
+| charge amplifier | ff_hot | ff_hot at 1.62 V, 85 C | offset at ff_hot |
+|---|---|---|---|
+| extracted by Magic, fingers apart | 64.44 dB | 57.88 dB | 4.1795 mV |
+| extracted, fingers merged (used) | 64.60 dB | 57.95 dB | 4.1793 mV |
