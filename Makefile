@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test tcl-tests signoff layout extracted layout-plot channel bench plots crossings mismatch clean
+.PHONY: test tcl-tests signoff layout extracted layout-plot channel bench crossings mismatch clean
 
 # README's test command: post-processor tests, the model's own testbench, then the whole
 # sign-off, then what is still open
@@ -78,10 +78,6 @@ mismatch: extracted
 			echo; echo "## $$corner"; echo; grep "^row" build/mismatch/$$corner.log; echo; cat build/mismatch/$$corner.table.md; \
 		done; } > doc/mismatch.txt
 	@cat doc/mismatch.txt
-
-# the README's plot, from a channel run at tt (needs gnuplot)
-plots: channel
-	gnuplot -e "data='build/signoff/mekchop.sim.channel/spec/channel/tt/channel.txt'" scripts/plot_channel.gp
 
 clean:
 	rm -rf build
@@ -154,3 +150,23 @@ sweep: build/model/mekchop.vvp
 		done; } > doc/sweep.txt
 	@cat doc/sweep.txt
 
+# datasheet plots
+# The linearity deck writes no waveform, so the transfer curve takes its nine levels from the log.
+LINEARITY_RUN := build/signoff/mekchop.sim.linearity/spec/linearity/tt
+CHANNEL_RUN := build/signoff/mekchop.sim.channel/spec/channel/tt
+PLOT_LABEL := (charge amplifier extracted)
+
+.PHONY: datasheet-plots transfer-plot step-plot
+
+datasheet-plots: transfer-plot step-plot
+
+transfer-plot: extracted
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt
+	@mkdir -p build/plots
+	awk '$$1 ~ /^lin_in[1-9]$$/ { dc[substr($$1, 7)] = $$3 } $$1 ~ /^lin_out[1-9]$$/ { out[substr($$1, 8)] = $$3 } \
+		END { for (level = 1; level <= 9; level++) print dc[level], out[level] }' $(LINEARITY_RUN)/run.log > build/plots/transfer_tt.txt
+	gnuplot -e "data='build/plots/transfer_tt.txt'; label=' $(PLOT_LABEL)'" scripts/plot_transfer.gp
+
+step-plot: extracted
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	gnuplot -e "data='$(CHANNEL_RUN)/channel.txt'; label=' $(PLOT_LABEL)'" scripts/plot_step.gp

@@ -188,7 +188,7 @@ other blocks are schematics in every run.
      - Switches bench at 85 C, 1.62 and 1.98 V, S and 2S across in both polarities: at most
        91 pA (Cf reset), 229 pA (samplers) and 348 pA (in+ and icm resets), against 300,
        300 and 1000 pA (doc/notes/reset-switch-leakage.md).
-   * - 15
+   * - 14a
      - The input CM loop had 22 to 23 dB of gain, and its residue of the cap corners' e·Vp
        lands twice in op - on as an offset that moves with vdd.
      - serious
@@ -198,10 +198,141 @@ other blocks are schematics in every run.
        2.96 mV on the supply bench (schematic, commit 86af8cd). The second attempt's
        amplifier read 47.5 to 49.8 dB at every corner and crossing (commit 0823620,
        schematic). Listed in signoff/pending.
-   * - 16
+   * - 14b
      - The OTA sits in unity feedback through the reset switch during the reset, a loop no
        bench showed.
      - minor
      - The loop bench prints it (reset_pm_deg).
      - Loop bench at tt: 74.2 degrees (signoff sim, schematic, commit a3aa38e); 66.3 to
        74.9 degrees at the four crossings (``make crossings``, commit 990945e).
+
+Third review: the drawn core's landing
+======================================
+
+The third review read the drawn core's netlists, notes and CI run, ran the supply deck at several
+integration settings and the channel with the extracted core at a tight one, and drafted the
+plan's supply budget again. A reviewer with no part in the plan then worked cases through the
+draft by hand. Findings 17 to 20 were faults of that draft and are fixed in the plan, and
+finding 21 was run after finding 19. The last two rows of the second part are numbered 14a and
+14b, so that 15 to 21 keep the numbers of this review. "CI on the extracted core" is the CI run
+of the commit that puts the chargeamp layout key into the channel configuration and the supply
+and fold benches on their converged setting. "Sim c7de2d3" is
+``signoff sim signoff/mekchop.toml BENCH --corner C`` on commit c7de2d3 with that layout key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run here, and its result
+   * - 15
+     - CI's supply figure was the integrator's, not the circuit's. tt sample 9 read 59.63 dB at
+       gear and reltol 1e-4 (CI), 66.92 dB at gear 1e-6, 67.24 dB at trapezoidal 1e-6 and
+       67.45 dB at gear 1e-7, so the row read a miss on a sample that meets it by 7 dB. chgtol
+       1e-16 left it at 63.8 to 65.5 dB.
+     - serious
+     - The supply and fold benches run trapezoidal integration at reltol 1e-4 with trtol 0.5,
+       the cheapest setting whose line lies within 1 dB of the mean of trapezoidal at 1e-6 and
+       gear at 1e-7 at the three corners and on the worst samples. The two references differ by
+       up to 0.5 dB themselves, so figures near the limit are read to about 1 dB. The supply
+       deck's old claim of agreement within 0.4 dB is gone.
+     - Review runs on the circuit of commit 76ab06f (schematic): trapezoidal at 1e-4 with trtol 1
+       read 66.77 dB on sample 9 at 1.28 times CI's cost side by side, and 70.22, 73.95 and
+       64.53 dB at tt, ss_cold and ff_hot against references of 75.15 and 65.33 dB at ss_cold and
+       ff_hot. trtol 0.5 and reltol 5e-5 read within 0.3 to 0.9 dB at 1.5 times the cost.
+       The setting's own matrix against the references:
+       FIGURE(trtol 0.5 against the references, tt, ss_cold, ff_hot, worst samples).
+       CI on the extracted core: FIGURE(commit of the CI run on the extracted core).
+   * - 16
+     - The channel's rows stayed on the schematic because of an unconverged drawn-core figure.
+       The merged extraction read 54.56 dB at ff_hot at gear 1e-4, while the channel with
+       signoff's own extraction at trapezoidal 1e-5 reads 67.14, 70.34 and 64.99 dB at tt,
+       ss_cold and ff_hot (offset 0.73, -2.25 and 4.18 mV).
+     - serious
+     - The chargeamp cell's layout key and its merged extraction (``make extracted``) are in
+       signoff/mekchop.toml, so every channel row runs on the extracted core, the 30 mismatch
+       samples included. The loop and noise benches build the amplifier from its schematic
+       parts and the start-up bench runs the bias alone, so those rows stay schematic.
+     - Sim c7de2d3 (extracted): sensitivity 195.46, 173.25 and 220.92 mV and power 0.686 mW at
+       tt, nonlinearity 0.129 % at tt and 0.224 % at tt, 1.62 V, 85 C. CI on the extracted core:
+       FIGURE(extracted rows of the CI run, every corner).
+   * - 17
+     - The draft budgeted the wrong quantity. It put a 20 kHz line on any vdd dependence of
+       op - on common to both halves, but through the demodulator's shares such a term is a
+       500 kHz carrier with sidebands at 480 and 520 kHz. A_H = A_L = 0.022 gives no line, while
+       A_H = +0.007 and A_L = -0.007 meet the draft and give 98 uV (46 dB).
+     - serious
+     - The budget is on what carries the excitation's sign, B = (A_H - A_L)/2, 4e-4 or less,
+       measured as the supply-line trace does at a converged setting. A two-run static bench
+       prints B as a screen only.
+     - Open. Neither the static screen nor a trace at the converged setting exists yet. The
+       traces so far, at gear 1e-4 (schematic, doc/notes/supply-line-trace.md), put 18.5 uV in
+       signed op - on at ff_hot before the rail (commit 86af8cd) and 26.2 uV on tt sample 9 with
+       it (commit 990945e), against 6 uV at the output for this share.
+   * - 18
+     - Three first-order paths had no budget line. The demodulator's switches inject after the
+       sign (ff_hot: 11.6 uV in v1 - v2 against 1.1 uV in signed op - on). The CMFB's refresh
+       sets serve H and L apart (sample 16: 22.6 uV with their mismatch, 18.6 uV without). The
+       hub ADC's 10 us window folds the 500 kHz ripple's sidebands to 20 kHz (9.0 to 19.8 uV over
+       the four divide-by-four states at ff_hot).
+     - serious
+     - A budget line for each (demodulator injection 4 uV, ADC fold 4 uV). The CMFB's sets swap
+       once per whole period, so each serves one H and one L. The 500 kHz ripple into the filter
+       is cut, for example with a hold larger than the sampling capacitor. The four counter
+       states run once a corner at the converged setting, and the worst stays in CI.
+     - Open; none of these repairs is in the circuit yet. The figures are those of the failing
+       case, at gear 1e-4 on the schematic (commit 86af8cd for the states, commit 2b2f594 for
+       sample 16). The samplers' gates have run from the switch-gate rail since commit 1d0d745,
+       and the demodulator's share has not been read again. On tt sample 9, 19.0 uV of the
+       output line is in quadrature and already in v1 - v2 (commit 990945e), not traced further.
+   * - 19
+     - The switch-gate rail is in dropout at 1.62 V, and headroom and supply were never shown
+       together. The 1.6 V rail passes the tone at 1.62 V, so at tt or ff at 1.62 V the gates
+       follow vdd as before the rail (tt samples 16 and 26 read 58.9 and 59.1 dB with the gates
+       on vdd at CI's old setting). The only output stack that met the headroom row read 44.8 dB
+       at ss_cold on its drawn core at every setting.
+     - serious
+     - A rail regulated below the tone's trough at 1.62 V (about 1.5 V), with the switch table
+       met again at that gate drive at ss, 1.62 V, -40 C. tt and ff at 1.62 V run with their
+       worst samples in ``make mismatch`` and in the crossings. Any headroom change is judged on
+       the supply bench at 1.62 V as well.
+     - Open. Rail bench (commit fc36f86, schematic): in dropout at ss_cold, slow_passives_low and
+       fast_hot_low_supply, 9.5 to 13.0 mV under vdd, with 0.6, 0.4 and 1.6 dB of rejection at
+       20 kHz. The second headroom attempt read 44.81 dB at ss_cold at reltol 1e-6 on its drawn
+       core (commit fd9c9f2, doc/notes/headroom-ff-low-supply.md). The rows
+       nonlinearity_fast_low_supply (0.821 %, CI 76ab06f, schematic) and
+       supply_rejection_fast_low_supply hold the case in CI.
+   * - 20
+     - CI's CPU budget cannot hold with a converged supply bench: 242 CPU minutes at the drawn
+       core's landing, 190 of them in the 33 supply runs, and a setting 1.28 to 1.43 times as
+       costly on the extracted core (1.24 times) gives 300 to 360 CPU minutes.
+     - serious
+     - The 30 samples stay, since fewer would ease the row. The 30-minute aim is recorded as
+       missed, with its figures, and the rest of CI stays as lean as it is.
+     - CI on the extracted core: FIGURE(CI wall time, CI on the extracted core) and
+       FIGURE(CPU minutes, CI on the extracted core), recorded in the README. The last CI run
+       before it (commit 76ab06f, schematic rows, gear 1e-4) took 28.9 min and 208.3 CPU minutes.
+   * - 21
+     - The supply row misses at ff, 1.62 V, 85 C, a point inside the specification's ranges
+       that no row ran. The supply deck at trapezoidal 1e-4 with trtol 1 (schematic, nominal
+       sample) read 59.24 dB there with low passives, against 64.53 dB at ff_hot's 1.98 V. tt at
+       1.62 V read 67.61 dB, tt sample 9 66.39 dB and tt sample 16 73.17 dB.
+     - serious
+     - Kept as the locked row supply_rejection_fast_low_supply (ff_hot's process and passives at
+       1.62 V and 85 C, 60 dB). The rail and supply-path repairs of findings 18 and 19 are to
+       close it.
+     - Open. That row in CI on the extracted core:
+       FIGURE(supply_rejection_fast_low_supply, CI on the extracted core). Listed in
+       signoff/pending while it misses.
+
+Smaller points taken into the plan: with feedback from op alone the loop gain is beta·A_dm/2, so
+40 dB at full scale needs about 70 dB of differential OTA gain, not 63. The model carries the
+input CM loop's factor 1 + Cf/(2K(1 + T)) - e/(K(1 + T)), which is +0.24, +0.52 and -0.09 % at
+tt, ss_cold and ff_hot with the loop bench's T of 22.4 to 23.1 dB (sim c7de2d3, doc/datasheet.md).
+The input loop's 40 dB must hold over an icm swing of about +-0.28 V. Two devices near weak
+inversion need about 154 mV each at 85 C, so the headroom budget no longer asks for a folding source
+30 to 50 mV above saturation. The plan puts the MIM corner's share of sensitivity at -11.3 % and
++13.9 %, and the kit's Cf of 1.124 and 0.882 pF at ss_cold and ff_hot gives -11.0 % and +13.4 %.

@@ -1,77 +1,318 @@
 # Mekchop datasheet
 
-Mekchop reads a differential MEMS capacitive accelerometer and gives a differential voltage of
-200 mV per 100 fF of electrode imbalance (4·dC·Vp/Cf with Vp = 0.5 V and Cf = 1 pF) to the
-hub's ADC. It runs from one 1.8 V supply and a 2 MHz clock, and takes its excitation levels from
-two reference pins, never from the supply.
+Mekchop reads a differential MEMS capacitive accelerometer and hands a differential voltage of
+200 mV per 100 fF of electrode imbalance (4·dC·Vp/Cf with Vp = 0.5 V and Cf = 1 pF) to the hub's
+ADC. It runs from one 1.8 V supply and a 2 MHz clock on SKY130, and takes its excitation levels
+from two reference pins, never from the supply. The proof mass is driven with a 500 kHz square
+wave, the two electrodes go to one folded-cascode OTA with a single feedback capacitor, and both
+outputs are sampled in both half-periods. The amplifier's offset changes sign between the halves
+while the signal does not, so the demodulating sample-and-hold keeps the signal and cancels the
+offset (Tirupathi and Kar, "Low-offset differential output switched-capacitor interface for
+micro-capacitive acceleration sensors", IET Science, Measurement and Technology, 2021, Section 3.1.2).
+
+```
+            vrefh vrefl                                      vcm
+              |     |                                         |
+ clk ----> phasegen ---- mass ----> [sensor C1, C2] ---> elp, eln
+ (2 MHz)      |  rst, exc, sh/sl, ph1/ph2 (switch gates on a 1.6 V rail)
+              v                                               v
+ bias ----> chargeamp: ota + cmfb + icmfb, Cf, Ci pair, 2 x 5 pF cancellation pair,
+              | op, on          reset and drive switches, dummy load on on
+              v
+            demod: four sampling and two hold capacitors
+              | v1, v2
+              v
+            lpf: 300 kohm and 3.7 pF a side ---> outp, outn ---> hub ADC, 2 pF a side
+```
 
 ## Pins
 
-| pin | direction | level | notes |
+| pin | direction | level | connect to |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | analog supply, shared with nothing else on the die but the hub's decoupling |
-| clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | every phase is timed from its edges |
-| vrefh, vrefl | input | 1.15 V and 0.65 V | excitation levels; Vp = vrefh - vrefl sets the gain |
-| vcm | input | 0.9 V | input and output common mode |
-| mass | output | vrefl to vrefh, 500 kHz | proof-mass drive for about 11.5 pF of sensor and pad |
-| elp, eln | input | vcm | sensor electrodes; C1 = C0 + dC on elp gives a positive output |
-| outp, outn | output | vcm +- 0.36 V at +-360 fF | RC output, pole near 20 kHz with the ADC's 2 pF a side |
+| vdd | supply | 1.62 to 1.98 V | the analog supply, decoupled at the hub (see Using it for tones near 500 kHz) |
+| vss | supply | 0 V | the one substrate ground |
+| clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | the hub's clock, whose edges time every phase |
+| vrefh | input | 1.15 V | a reference of 100 ohm or less, which sets the excitation's high level and holds the switch-gate rail |
+| vrefl | input | 0.65 V | a reference of 100 ohm or less (Vp = vrefh - vrefl sets the gain) |
+| vcm | input | 0.9 V | a reference of 100 ohm or less, the common mode of the inputs and outputs |
+| mass | output | vrefl to vrefh, 500 kHz | the proof mass, about 11.5 pF of sensor and pads |
+| elp, eln | input | held at vcm | the sensor electrodes (C1 = C0 + dC on elp gives a positive output) |
+| outp, outn | output | vcm +- 0.36 V at +-360 fF | the hub ADC's inputs, a capacitive load only |
 
-## Operating figures
+## Operating conditions
 
-Figures from the CI run of commit 76ab06f (the README's results), over the specification's corners:
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
-low). Every figure is the schematic's except the second line, which runs the channel with the
-charge amplifier extracted from its layout.
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| clock | 2 MHz, duty 45 to 55 %, edges of a few ns |
+| references | vrefh 1.15 V, vrefl 0.65 V, vcm 0.9 V, each through 100 ohm with no decoupling in the testbenches |
+| sensor | two electrodes of 5 pF at rest, 180 fF/g, full scale +-360 fF (+-2 g), pads of about 1.5 pF a node |
+| load | 2 pF a side, tracking 2 us in every 10 us (the hub ADC) |
 
-| figure | limit | tt | ss_cold | ff_hot |
+## Figures
+
+The figures below come from the whole channel with every block as transistors, at the
+specification's corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (1.98 V, 85 C, resistors and capacitors low). "Extracted" means that the charge
+amplifier was extracted from its layout by Magic (capacitance only, fingers merged by multiplier)
+while the other blocks are their netlists with estimated wire loads. "Schematic" means every block
+from its netlist. The loop and noise benches build the amplifier from its schematic parts and the
+start-up bench runs the bias alone, so those figures are schematic in every run. "Model" is the
+real-number model.
+
+Runs named below:
+
+- CI 76ab06f is the CI run of `make test` on commit 76ab06f, with the channel's rows on the schematic.
+- Sim c7de2d3 is `signoff sim signoff/mekchop.toml BENCH --corner C`, one run at a time, on commit
+  c7de2d3 with the channel configuration's layout key, that is with the rows on the extracted core.
+- CI on the extracted core is the CI run on the commit that moves every row to the extracted core
+  and the supply bench to its converged setting. Its figures are marked where they are still to come.
+
+| figure | limit | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|---|
+| sensitivity per +100 fF (mV) | 170 to 230 | FIGURE(sens tt, CI extracted) | FIGURE(sens ss_cold, CI extracted) | FIGURE(sens ff_hot, CI extracted) | extracted, CI on the extracted core |
+| | | 195.46 | 173.25 | 220.92 | extracted, sim c7de2d3 |
+| | | 198.0 | 175.3 | 224.3 | schematic, CI 76ab06f |
+| | | FIGURE(model sens tt, model bench) | FIGURE(model sens ss_cold, model bench) | FIGURE(model sens ff_hot, model bench) | model, CI on the extracted core |
+| model against transistors (%) | 2 max | FIGURE(model_error tt, CI) | FIGURE(model_error ss_cold, CI) | FIGURE(model_error ff_hot, CI) | model and extracted, CI on the extracted core |
+| sensitivity change over supply and temperature (%) | +-2 | FIGURE(drift tt, CI extracted) | FIGURE(drift ss_cold, CI extracted) | FIGURE(drift ff_hot, CI extracted) | extracted, CI on the extracted core |
+| | | -0.21 to 0.15 | -0.42 to 0.13 | -0.19 to 0.96 | schematic, CI 76ab06f |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | FIGURE(offset tt, CI extracted) | | | extracted, CI on the extracted core |
+| | | -2.00 to 2.17 | -4.81 to -0.90 | 1.00 to 6.06 | schematic, CI 76ab06f at tt, `make mismatch` on commit b788968 at ss_cold and ff_hot |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | FIGURE(psrr tt, CI extracted) | FIGURE(psrr ss_cold, CI extracted) | FIGURE(psrr ff_hot, CI extracted) | extracted, CI on the extracted core, converged setting |
+| | | 67.14 | 70.34 | 64.99 | extracted (fingers apart), trapezoidal at reltol 1e-5, third design review |
+| the same, worst of 30 mismatch samples (dB) | 60 min | FIGURE(psrr worst sample tt, CI extracted) | | | extracted, CI on the extracted core, converged setting |
+| | | 67.24 (sample 9) | | | schematic, trapezoidal at reltol 1e-6, commit 76ab06f (simulation-rate note) |
+| the same at ff, 1.62 V, 85 C (dB) | 60 min | | | FIGURE(psrr fast_low_supply, CI extracted) | extracted, CI on the extracted core, converged setting |
+| | | | | 59.24, unmet | schematic, trapezoidal at reltol 1e-4 with trtol 1, third design review |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | FIGURE(nonlinearity tt, CI extracted) | FIGURE(nonlinearity ss_cold, CI extracted) | FIGURE(nonlinearity ff_hot, CI extracted) | extracted, CI on the extracted core |
+| | | 0.129 | | | extracted, sim c7de2d3 |
+| | | 0.138 | 0.105 | 0.194 | schematic, CI 76ab06f |
+| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | FIGURE(nonlinearity fast_low_supply, CI extracted) | extracted, CI on the extracted core |
+| | | | | 0.821, unmet | schematic, CI 76ab06f |
+| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.26 | 0.98 | 1.54 | schematic, CI 76ab06f (1.26 again in sim c7de2d3) |
+| noise floor of the 1 g, 34 Hz spectrum (ug/rtHz) | | FIGURE(noise floor ug/rtHz, make spectrum) | | | model, `make spectrum` |
+| power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 0.983 | extracted, sim c7de2d3 (the row is at tt) |
+| | | 0.687 | | | schematic, CI 76ab06f |
+| differential loop phase margin (deg) | 60 min | 89.6 | 89.5 | 89.8 | schematic, CI 76ab06f and sim c7de2d3 |
+| output CM loop phase margin (deg) | 60 min | 105.8 | 104.8 | 106.9 | schematic, CI 76ab06f and sim c7de2d3 |
+| input CM loop phase margin (deg) | 60 min | 94.1 | 93.9 | 94.5 | schematic, CI 76ab06f and sim c7de2d3 |
+| bias start-up after a 10 ms ramp (us) | 50 max | 0 | 0 | 0 | schematic, CI 76ab06f |
+| bias reference current after start-up (uA) | 1 min | 9.99 | 7.56 | 13.18 | schematic, CI 76ab06f |
+| 510 kHz tone folded to 10 kHz (dB) | 40 min, stretch | FIGURE(fold tt, CI extracted) | FIGURE(fold ss_cold, CI extracted) | FIGURE(fold ff_hot, CI extracted) | extracted, CI on the extracted core, converged setting |
+| | | 18.7 | 15.3 | 18.2 | schematic, CI 76ab06f, gear at reltol 1e-4 (not converged) |
+
+The supply bench reads the 20 kHz line to about 1 dB. Its setting (trapezoidal integration at
+reltol 1e-4 with trtol 0.5) is taken because it puts the line within 1 dB of the mean of
+trapezoidal integration at reltol 1e-6 and gear at 1e-7 at the three corners and on the worst
+samples (FIGURE(trtol 0.5 against the references, simulation-rate note)), and those two references
+differ by up to 0.5 dB between themselves.
+A figure within about 1 dB of 60 dB therefore does not say on its own which side of the limit the
+circuit is. Every supply figure read before that setting used gear at reltol 1e-4, which read the
+worst tt sample 7.6 dB low (59.63 against 67.24 dB), so such figures are quoted here only where
+nothing better exists, and marked.
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so each phase gets a .noise from 200 kHz up and scripts/noise.tcl folds the sampled
+parts. At 180 fF/g, 1.26 aF/rtHz is 7.0 ug/rtHz.
+
+### Plots
+
+![Transfer curve at tt](plots/transfer_tt.png)
+
+The transfer curve holds the nine levels of the linearity bench at tt and their deviation from the
+least-squares line (extracted, sim c7de2d3: 197.0 mV per 100 fF from the fit, 0.129 % of full scale
+at worst). The linearity deck writes no waveform, so the plot is made from the nine levels that its
+log prints. `make datasheet-plots` runs the bench again and redraws it (scripts/plot_transfer.gp).
+
+![Output over a step at tt](plots/step_tt.png)
+
+The step plot is the channel bench at tt (extracted, sim c7de2d3), from its channel.txt
+(scripts/plot_step.gp). The grey bands are the two windows that the bench averages. The kicks every
+10 us are the hub ADC's 2 pF connecting to the filter while it settles.
+
+## Error budget
+
+### Gain error
+
+The ideal reading is 4·dC·Vp/Cf with the kit's Cf at the corner. The table splits the extracted
+channel's reading into its parts, in % of the ideal reading.
+
+| contribution | tt | ss_cold | ff_hot | how it is obtained |
 |---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 198.0 | 175.3 | 224.3 |
-| the same, charge amplifier extracted (mV) | 170 to 230 | 195.4 | 173.2 | 220.9 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.21 to 0.15 | -0.42 to 0.13 | -0.19 to 0.96 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 | -2.00 to 2.17 | | |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 67.2 | 68.6 | 65.3 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 59.6, unmet | | |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.138 | 0.105 | 0.194 |
-| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.821, unmet |
-| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.26 | 0.98 | 1.54 |
-| power from supply and references (mW) | 1.6 max | 0.687 | | |
-| 510 kHz tone folded to 10 kHz (dB), not a limit | 40 (stretch) | 18.7 | 15.3 | 18.2 |
+| MIM corner on Cf (1.000, 1.124 and 0.882 pF) | 0 | -11.0 | +13.4 | the kit's cap_mim_m3_1 at the corner, against 1 pF |
+| ideal reading (mV) | 200.0 | 177.9 | 226.8 | 4·dC·Vp/Cf at the corner |
+| layout capacitance across Cf (13.7 fF from op to eln) | -1.31 | -1.20 | -1.52 | extracted against schematic, channel bench, CI 76ab06f |
+| finite loop gain, 1/(1 + 1/L) with L = beta·A_dm/2 | -0.68 | -0.65 | -0.76 | loop bench, L = 43.3, 43.7 and 42.4 dB (schematic, sim c7de2d3) |
+| settling in the 730 ns window | under 0.002 | under 0.002 | under 0.002 | settling bench, at most 6 uV of movement in the last 70 ns at every corner and crossing (`make crossings`, commit 990945e) |
+| input CM loop, 1 + Cf/(2K(1 + T)) - e/(K(1 + T)) | +0.24 | +0.52 | -0.09 | T = 22.9, 23.1 and 22.4 dB (loop bench, sim c7de2d3), K of about 14.1, 14.9 and 12.2 pF, e = 0, -0.62 and +0.59 pF, calculated |
+| filter settling in the bench's window | -0.82 | -1.2 | -0.87 | channel bench's channel.txt, extracted, sim c7de2d3 (below) |
+| demodulator injection | +0.14 | +0.11 | +0.12 | demod_block bench gain 1.0014, 1.0011 and 1.0012 (schematic, sim c7de2d3) |
+| sum of the parts above | -2.43 | -2.41 | -3.12 | |
+| channel bench reading (mV) | 195.46 | 173.25 | 220.92 | extracted, sim c7de2d3 |
+| the same against the ideal reading | -2.27 | -2.64 | -2.58 | |
+| rest, by difference | +0.16 | -0.23 | +0.55 | not placed |
 
-The supply rejection is read with the phase generator's divide-by-four started in its worst
-power-up state, because the line depends on where the hub ADC's tracking falls against the
-halves. Its worst mismatch sample at tt misses 60 dB, and at ff, 1.62 V, 85 C the OTA's PMOS
-cascode leaves saturation at the top of the swing (doc/notes/headroom-ff-low-supply.md). Both
-misses are listed in signoff/pending. The switches' gates swing to an internal 1.6 V rail, not
-to vdd, which passes 48.5 to 51.5 dB less of a 20 kHz supply tone into their charge injection
-(rail bench at tt and ff_hot, schematic, commit 1c705fc). At 1.62 V the rail sits about 10 mV under vdd and follows it. The supply figures above are read at
-reltol = 1e-4, where the supply bench is not converged: its worst tt sample of commit 288bee9
-reads 59.8, 65.0 and 67.0 dB at 1e-4, 1e-5 and 1e-6, and other runs move by more in either
-direction (doc/notes/simulation-rate.md), so they can be several dB off. The same 30 mismatch samples at ss_cold and ff_hot
-(doc/mismatch.txt, commit b788968) reach 61.5 dB at worst at ss_cold, but at ff_hot 3 of them
-miss 60 dB (56.2 dB at worst, sample 6, which reads 69.9 dB with the rail of commit 1c705fc) and the offset spans 1.0 to 6.1 mV as mean and 3 sigma. The noise is an estimate: ngspice has no periodic noise
-analysis, so each phase gets a .noise from 200 kHz up and the post-processor folds the sampled
-parts (scripts/noise.tcl).
+The filter's share is the bench's and not the chip's. The channel bench averages the output from 40
+to 60 us after the step, and the filter with the hub ADC's sampled 2 pF settles with a time constant
+of about 10.3 us at tt (10.5 us at ff_hot). We read it from the means of channel.txt over whole ADC
+periods after the step, which fall by the same ratio every period (0.380 at tt), and the settled
+sensitivity is then 197.06, 175.34 and 222.86 mV. At ss_cold the ratio drifts from 0.51 to 0.41, so
+that share is good to about 0.2 points. A hub that averages longer than 60 us after a step sees the
+settled figure.
+
+The MIM corner is by far the largest part. It leaves the rest of the channel -4.5 % at ss_cold and
++1.4 % at ff_hot inside the +-15 % window. The schematic reads 198.0, 175.3 and 224.3 mV in CI
+76ab06f, which is the same split without the layout's share. The model carries the same terms (Cf,
+L, T, K, e, the settling window, the demodulator and the filter with the ADC's load), so its
+agreement row (FIGURE(model_error worst corner, CI)) checks this table.
+
+### Offset
+
+The demodulator cancels whatever repeats in both halves (the OTA's offset and the reset's
+injection). What is left is what carries the excitation's sign.
+
+| contribution | size | how it is obtained |
+|---|---|---|
+| input CM loop's residue on e | 4.9 mV per pF of e at tt. The nominal offsets of -2.93 mV at ss_cold and 3.27 mV at ff_hot, where e is about -0.62 and +0.59 pF, fit it | 2.44 mV with a 5.5 pF sensor (channel bench with --at rest=5.5e-12, schematic, commit 8b6c3af). The corner offsets from the supply bench (schematic, commit caf9210) |
+| cancellation pair mismatch (10 units of 0.5 pF a side) | 0.67 mV sigma | the kit's MIM mismatch, calculated. The 30 tt samples give 0.70 mV sigma in all (CI 76ab06f) |
+| Ci pair mismatch times e | 0.13 mV sigma at e = 0.6 pF, none at tt | calculated from the kit's MIM mismatch on 2 pF |
+| demodulator injection mismatch | 0.12 mV sigma | demod_block bench, 30 samples at ff, 1.62 V, 85 C (doc/notes/demod-switch-leakage.md) |
+| drive asymmetry in the layout | about 0.4 mV | cdrv couples 0.39 fF more into eln than into elp, at about 1 mV per fF (doc/notes/layout-offset-asymmetry.md) |
+| reset residue | under 0.01 mV | settling bench at reltol 1e-5: 0.01 to 0.21 uV on the inputs at every corner and crossing |
+| OTA offset and reset injection | cancel | mean op - on over the halves 15.2, 20.7 and 1.0 mV at +360 fF (settling bench, reltol 1e-5) |
+
+Measured as mean and 3 sigma of the 30 samples on the schematic: -2.00 to 2.17 mV at tt (CI
+76ab06f), -4.81 to -0.90 mV at ss_cold and 1.00 to 6.06 mV at ff_hot (`make mismatch`, commit
+b788968), so the stretch row's 5 mV is missed at ff_hot. The extracted core reads 0.73, -2.25 and
+4.18 mV on the nominal sample (supply bench, trapezoidal at reltol 1e-5, third design review) and
+1.15, -2.06 and 4.28 mV from the channel bench's window at dC = 0 (sim c7de2d3). The 30 samples on
+the extracted core are FIGURE(offset mean and 3 sigma tt, CI extracted). The corner offsets are the
+input CM loop's residue, and they shrink in proportion to that loop's gain, which is 22.4 to 23.1 dB
+against the 40 dB that is planned.
+
+### Noise
+
+Split of the estimate at tt (noise bench and scripts/noise.tcl, schematic, sim c7de2d3), each part
+given as the input-referred density it would make alone. The parts add as squares.
+
+| contribution | aF/rtHz |
+|---|---|
+| reset noise stored on the inputs (62.4 uV rms, times the gate-to-output gain of 28.1 less 2) | 1.15 |
+| amplifier in the amplifying half, OTA and input CM loop together (0.718 mV rms in op - on from 200 kHz up) | 0.51 |
+| sampling capacitors' kT/C (0.9 pF a side) | 0.07 |
+| filter resistors (300 kohm a side) | 0.05 |
+| total | 1.26 |
+
+The bench does not part the OTA from the input CM loop. At ss_cold and ff_hot the totals are 0.98
+and 1.54 aF/rtHz (CI 76ab06f). The model's spectrum gives the floor in ug/rtHz
+(FIGURE(noise floor ug/rtHz, make spectrum)).
+
+### Supply feedthrough at 20 kHz
+
+A 20 mV tone at 60 dB leaves 20 uV at the output. Whatever op - on carries equally in both halves
+reaches the filter as a 500 kHz ripple with sidebands at 480 and 520 kHz, not as a 20 kHz line. The
+line comes from what carries the excitation's sign, and the budget splits it by path. Each share is
+measured as the supply-line trace measures it: nodes read 10 ns before the samplers open, times the
+excitation's sign, the 20 kHz line over five periods.
+
+| path | budget at the output | measured so far | run |
+|---|---|---|---|
+| excitation-signed op - on, B = (A_H - A_L)/2 | 6 uV (B of 4e-4 or less) | traced to the charge that the reset release leaves on the inputs and the CMFB's switches leave on its two sets. In signed op - on: 18.5 uV at ff_hot before the rail, 26.2 uV on tt sample 9 with the rail (10.8 uV of it charge on Cf) | supply-line trace, schematic, commits 86af8cd and 990945e |
+| the demodulator's own injection | 4 uV | 11.6 uV in v1 - v2 against 1.1 uV in signed op - on at ff_hot with only the resets on a rail. The samplers have been on the rail since, and this share has not been read again | supply-line trace, schematic |
+| the hub ADC's fold of the 500 kHz ripple | 4 uV | not parted from the rest. The whole line moved from 9.0 to 19.8 uV over the four divide-by-four start states at ff_hot | supply bench, schematic, commit 86af8cd |
+| the reset's vdd-dependent residue | 3 uV | the line moves by 2.4 uV or less when the reset is a tenth shorter (45 % clock duty: 71.6 against 68.3 dB at ss_cold, 64.3 against 66.0 dB at ff_hot) | supply bench with --at duty=0.45, schematic, commit b788968 |
+| the input CM loop's residue on e | 3 uV | 1.9 uV in the inputs' signed common mode at ff_hot, 0.1 uV on tt sample 10 | supply-line trace, commits 86af8cd (schematic) and 155c9d0 (extracted) |
+| total | 20 uV (60 dB) | 8.8, 6.1 and 11.3 uV on the extracted core at tt, ss_cold and ff_hot, nominal sample | supply bench, trapezoidal at reltol 1e-5, third design review |
+
+Every share in this table was traced at gear and reltol 1e-4, the setting that read the worst tt
+sample 7.6 dB low, and none has been traced again at the converged setting
+(FIGURE(share-by-share trace, converged setting)). Not traced yet:
+
+- On tt sample 9 with the rail, 19.0 uV of the output line is in quadrature with the tone and is
+  already in v1 - v2, so it is made in the demodulator or its load.
+- An ideal source in place of the rail takes sample 9 from 59.63 to 62.28 dB, and neither the
+  rail's ripple nor its mismatch accounts for it. How the rail answers the drivers' edges is the
+  next candidate and has not been shown.
+- The CMFB's two refresh sets serve the halves apart. Sample 16 read 22.6 uV with their mismatch and
+  18.6 uV without.
+- The ADC fold's own share, and how it depends on the start state at the converged setting.
+
+### Supply feedthrough at 510 kHz
+
+A tone near the excitation frequency alternates between the halves, so the demodulator passes it.
+The fold bench puts 20 mV at 510 kHz on vdd and reads the 10 kHz product: 18.7, 15.3 and 18.2 dB of
+rejection (schematic, CI 76ab06f, gear at reltol 1e-4, not converged), that is 2.3 to 3.4 mV at the
+output, against the stretch row's 40 dB. Its split follows the same paths as the 20 kHz line, but
+none of it has been traced. On the extracted core at the
+converged setting it reads FIGURE(fold tt, ss_cold, ff_hot, CI extracted).
 
 ## Using it
 
-The sensor's rest capacitance should be close to 5 pF a side, because the cancellation pair
-removes that much baseline charge. A difference e between the two leaves a common-mode charge
-e·Vp on both inputs every half, which the input CM loop pushes onto its 2 pF Ci pair, so each pF
-of e moves the icm node by about 0.25 V. The gain hardly moves, but the loop's finite gain leaves
-part of that charge on the inputs with the sign of the excitation, and the demodulator keeps it
-as offset. With a sensor of 5.5 pF a side (e = +0.5 pF) the channel at tt reads 2.44 mV at zero
-input and 197.21 mV per +100 fF (channel bench with --at rest=5.5e-12, schematic, commit
-8b6c3af), where the same bench at 5 pF read -0.03 mV and 197.68 mV on commit 4883231, whose
-resets were smaller. So e should stay within a few tenths of a pF
-where the offset matters; the input CM loop's gain is listed as unmet in signoff/pending, and a
-higher gain would shrink this offset in proportion.
+**Sensor rest capacitance.** The cancellation pair removes 5 pF of baseline charge a side, so the
+sensor's rest capacitance should be close to 5 pF. A difference e between the two leaves a common-
+mode charge e·Vp on both inputs every half. The input CM loop pushes it onto its 2 pF Ci pair, so
+each pF of e moves the icm node by about 0.25 V. The gain hardly moves, but the loop's finite gain
+leaves part of that charge on the inputs with the sign of the excitation, and the demodulator keeps
+it as offset. With a sensor of 5.5 pF a side (e = +0.5 pF) the channel at tt reads 2.44 mV at zero
+input and 197.21 mV per +100 fF (channel bench with --at rest=5.5e-12, schematic, commit 8b6c3af),
+where the same bench at 5 pF read -0.03 mV and 197.68 mV on commit 4883231, whose resets were
+smaller. Keep e within a few tenths of a pF where the offset matters. Note that the cap corners
+alone give e of about +-0.6 pF.
 
-The output is a passive filter with a source resistance of about 1.4 Mohm, so it must drive a
-capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler
-that tracks for less than a few microseconds will not settle to the filter's output at
-ss, -40 C.
+**Clock.** Each half-period is two clock cycles, and the reset is the first clock-high interval
+of each half. At 45 % duty it lasts 218.0 to 221.4 ns, under the 225 ns planned for it, and the
+supply line moves by 2.4 uV or less against 50 % duty (see the table above). Keep the duty within
+45 to 55 %.
+
+**Start-up.** The bias needs no start-up time after a 10 ms supply ramp (0 us at every corner). The
+divide-by-four powers up in any of its four states, and the supply line depends on which, so the
+supply figures are those of the worst state. The output creeps to its offset over about 60 us from
+power-up and settles after a step with a time constant of about 10 us, so discard the first 70 us
+after power-up and allow about 60 us after a step.
+
+**Output.** The output is a passive filter with a source resistance of about 1.4 Mohm, so it must
+drive a capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler
+that tracks for less than a few microseconds will not settle to the filter's output at ss, -40 C.
+The 500 kHz ripple of the amplifier's offset stays on the output (about 6.5 mV peak to peak per
+20 mV of offset), so the hub ADC held a value 1.3 to 2.7 mV off the average in the demod_block
+bench, depending on where its sample falls.
+
+**What not to do.**
+
+- Do not derive vrefh or vrefl from vdd. The excitation would then carry the supply's noise at
+  full gain, and vrefh also holds the switch-gate rail.
+- Do not load outp or outn with a resistance or with a buffer's input bias current.
+- Do not let the hub's logic put tones near 500 kHz on vdd, because the 510 kHz fold is rejected
+  by only 15 to 19 dB.
+- Do not go beyond +-360 fF, because at the low cap corner full scale already swings each output
+  +-0.41 V about vcm.
+- Do not stop the clock while the output is in use, because every node is refreshed by it.
 
 Gain trim (a programmable Cf) and a DAC that balances the sensor are later work. Until then the
-sensitivity follows the MIM capacitor's process corner (Cf is 11.7 % high at the high cap corner
-and 11.7 % low at the low one), which is the largest part of the +-15 % window.
+sensitivity follows the MIM corner of Cf, as in the gain error table.
+
+## Known limits
+
+These are open (signoff/pending, where the runs are named):
+
+- The real-number model, its agreement row, its 1 g, 34 Hz spectrum, its noise floor and its long
+  linearity sweeps are not in place yet, and neither is the planted fault that must move a figure
+  of the model.
+- The supply row on the worst mismatch sample has not been shown at every corner. CI runs the 30
+  samples at tt, and `make mismatch` last ran before the rail's present amplifier (ff_hot: 3 of 30
+  under 60 dB, ff_hot offset 6.06 mV against the stretch 5 mV).
+- At ff, 1.62 V, 85 C with low passives the OTA's PMOS cascode leaves saturation at the top of the
+  swing, and the nonlinearity reads 0.821 % against 0.5 %. The only stack that fixed it gave up
+  supply rejection (about 45 dB at ss_cold) and was not taken.
+- The supply row at ff, 1.62 V, 85 C read 59.24 dB, because the switch-gate rail is in dropout at
+  1.62 V. A rail regulated to about 1.5 V is the planned repair.
+- The input CM loop has 22.4 to 23.1 dB of gain against the 40 dB planned, which sets the corner
+  offsets and the input CM residue of the supply line.
+- The headroom bench misses at three crossings (PMOS saturation voltages over 100 mV, loop gain at
+  full scale of 13.7 to 36.9 dB against 40 dB).
+- The supply budget's shares are traced only at the old, unconverged setting, and three paths
+  (demodulator injection, the CMFB's two sets, the ADC fold) have no repair in the circuit yet.
+- CI takes longer than its 30-minute aim with the converged supply bench on the extracted core
+  (FIGURE(CI wall time and CPU minutes, CI on the extracted core)).
