@@ -244,8 +244,10 @@ and fold benches on their converged setting. "Sim c7de2d3" is
        64.53 dB at tt, ss_cold and ff_hot against references of 75.15 and 65.33 dB at ss_cold and
        ff_hot. trtol 0.5 and reltol 5e-5 read within 0.3 to 0.9 dB at 1.5 times the cost.
        The setting's own matrix against the references:
-       FIGURE(trtol 0.5 against the references, tt, ss_cold, ff_hot, worst samples).
-       CI on the extracted core: FIGURE(commit of the CI run on the extracted core).
+       +0.42, -0.61 and +0.38 dB at tt, ss_cold and ff_hot, -0.95 dB on tt sample 9 and +0.01 dB
+       on the fold bench at tt, at 1.47 and 1.56 times the cost of gear at 1e-4 side by side
+       (schematic, commit c7de2d3, doc/notes/simulation-rate.md). In use in the CI run of commit
+       daf2a70.
    * - 16
      - The channel's rows stayed on the schematic because of an unconverged drawn-core figure.
        The merged extraction read 54.56 dB at ff_hot at gear 1e-4, while the channel with
@@ -254,11 +256,15 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - serious
      - The chargeamp cell's layout key and its merged extraction (``make extracted``) are in
        signoff/mekchop.toml, so every channel row runs on the extracted core, the 30 mismatch
-       samples included. The loop and noise benches build the amplifier from its schematic
-       parts and the start-up bench runs the bias alone, so those rows stay schematic.
+       samples included. The loop and noise benches open the loops inside the extracted cell
+       (scripts/open_loops.tcl), and the start-up bench runs the bias alone, which is not drawn.
+       The merged extraction reads Magic's own, fingers apart, within 0.16 dB on the supply
+       bench at ff_hot at the converged setting (doc/notes/extracted-core-rows.md).
      - Sim c7de2d3 (extracted): sensitivity 195.46, 173.25 and 220.92 mV and power 0.686 mW at
        tt, nonlinearity 0.129 % at tt and 0.224 % at tt, 1.62 V, 85 C. CI on the extracted core:
-       FIGURE(extracted rows of the CI run, every corner).
+       sensitivity 195.5, 173.3 and 220.9 mV, supply rejection 66.7, 70.2 and 64.6 dB,
+       nonlinearity 0.129, 0.113 and 0.181 %, loop margins 89.3 deg or more, model within
+       0.46 % (CI daf2a70).
    * - 17
      - The draft budgeted the wrong quantity. It put a 20 kHz line on any vdd dependence of
        op - on common to both halves, but through the demodulator's shares such a term is a
@@ -312,8 +318,7 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - serious
      - The 30 samples stay, since fewer would ease the row. The 30-minute aim is recorded as
        missed, with its figures, and the rest of CI stays as lean as it is.
-     - CI on the extracted core: FIGURE(CI wall time, CI on the extracted core) and
-       FIGURE(CPU minutes, CI on the extracted core), recorded in the README. The last CI run
+     - CI on the extracted core (commit daf2a70): CI_TIME, recorded in the README. The last CI run
        before it (commit 76ab06f, schematic rows, gear 1e-4) took 28.9 min and 208.3 CPU minutes.
    * - 21
      - The supply row misses at ff, 1.62 V, 85 C, a point inside the specification's ranges
@@ -324,9 +329,8 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - Kept as the locked row supply_rejection_fast_low_supply (ff_hot's process and passives at
        1.62 V and 85 C, 60 dB). The rail and supply-path repairs of findings 18 and 19 are to
        close it.
-     - Open. That row in CI on the extracted core:
-       FIGURE(supply_rejection_fast_low_supply, CI on the extracted core). Listed in
-       signoff/pending while it misses.
+     - Open. That row reads 57.9 dB on the extracted core at the converged setting (CI daf2a70).
+       Listed in signoff/pending while it misses.
 
 Smaller points taken into the plan: with feedback from op alone the loop gain is beta·A_dm/2, so
 40 dB at full scale needs about 70 dB of differential OTA gain, not 63. The model carries the

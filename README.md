@@ -33,57 +33,58 @@ The pins, operating conditions, error budget and advice on use are in doc/datash
 
 The limits are the specification's. Each cell gives tt / ss_cold / ff_hot, where tt is 1.8 V and
 27 C, ss_cold 1.62 V and -40 C with resistors and capacitors high, and ff_hot 1.98 V and 85 C with
-them low. The columns say how the charge amplifier was simulated, and every other block is a
-schematic in every column.
+them low. The columns say how the charge amplifier was simulated. Every other block is its
+netlist with estimated wire loads in every column, and signoff's own lines call every row
+"on the schematic" for that reason.
 
-- Schematic: the CI run of `make test` on commit 76ab06f (.ci/run in a fresh clone with an empty
-  HOME), with the rows on the charge amplifier's netlist.
-- Extracted: the CI run on commit FIGURE(commit of the CI run on the extracted core), with the
-  charge amplifier extracted from its layout by Magic (capacitance only, fingers merged by
-  multiplier) under every row. The loop and noise benches build the amplifier from its schematic
-  parts and the start-up bench runs the bias alone, so those rows are schematic there too.
-- Model: the real-number SystemVerilog model (model/), in the same CI run for its agreement row,
-  and in `make spectrum` and `make sweep` for its records.
+- Extracted: the CI run of `make test` on commit daf2a70 (.ci/run in a fresh clone with an empty
+  HOME), with the charge amplifier extracted from its layout by Magic (capacitance only, fingers
+  merged by multiplier) under every row, and the supply and fold benches at their converged
+  setting. The start-up bench runs the bias alone, which is not drawn.
+- Schematic: the CI run on commit 76ab06f, with the rows on the charge amplifier's netlist and the
+  supply and fold benches at gear, reltol 1e-4, which is not converged (marked a).
+- Model: the real-number SystemVerilog model (model/), in the CI run of commit daf2a70 for its
+  agreement row, and in `make spectrum` and `make sweep` on commit 3c29f26 for its records.
 
-| row | limit | schematic | extracted | model |
+| row | limit | extracted | schematic | model |
 |---|---|---|---|---|
-| sensitivity per +100 fF | 170 to 230 mV | 198.0 / 175.3 / 224.3 | FIGURE(sensitivity, CI extracted) | FIGURE(sensitivity, model bench) |
-| the same, drawn charge amplifier's own configuration (fingers apart) | 170 to 230 mV | | 195.4 / 173.2 / 220.9 (CI of commit 76ab06f) | |
-| model sensitivity against the transistors | 2 % max | | | FIGURE(model_error, CI extracted) |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | FIGURE(drift, CI extracted) | |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -2.00 to 2.17 | FIGURE(offset, CI extracted) | |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 67.2 / 68.6 / 65.3 (a) | FIGURE(supply rejection, CI extracted) | |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 59.6, unmet (a) | FIGURE(supply rejection worst sample, CI extracted) | |
-| the same at ff, 1.62 V, 85 C | 60 dB min | 59.24, unmet (b) | FIGURE(supply_rejection_fast_low_supply, CI extracted) | |
-| nonlinearity over +-360 fF | 0.5 % max | 0.138 / 0.105 / 0.194 | FIGURE(nonlinearity, CI extracted) | FIGURE(long sweep, make sweep) |
-| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.821, unmet | FIGURE(nonlinearity_fast_low_supply, CI extracted) | |
-| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.26 / 0.98 / 1.54 | | FIGURE(noise floor in ug/rtHz, make spectrum) |
-| power from supply and references, at tt | 1.6 mW max | 0.687 | FIGURE(power, CI extracted) | |
-| differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.6 / 89.5 / 89.8 | | |
-| output CM loop phase margin | 60 deg min | 105.8 / 104.8 / 106.9 | | |
-| input CM loop phase margin | 60 deg min | 94.1 / 93.9 / 94.5 | | |
-| bias start-up time after a 10 ms ramp | 50 us max | 0 / 0 / 0 | | |
-| bias reference current at the end of start-up | 1 uA min | 9.99 / 7.56 / 13.18 | | |
-| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 18.7 / 15.3 / 18.2, unmet (a) | FIGURE(fold, CI extracted) | |
+| sensitivity per +100 fF | 170 to 230 mV | 195.5 / 173.3 / 220.9 | 198.0 / 175.3 / 224.3 | 195.2 / 174.0 / 220.4 |
+| model sensitivity against the transistors | 2 % max | | | -0.11 / +0.46 / -0.24 |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.18 to 0.12 / -0.42 to 0.17 / -0.21 to 0.20 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | OFFSET_3S | -2.00 to 2.17 | |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 66.7 / 70.2 / 64.6 | 67.2 / 68.6 / 65.3 (a) | |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | WORST_SAMPLE | 59.6, unmet (a) | |
+| the same at ff, 1.62 V, 85 C | 60 dB min | 57.9, unmet | | |
+| nonlinearity over +-360 fF | 0.5 % max | 0.129 / 0.113 / 0.181 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
+| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.752, unmet | 0.821, unmet | |
+| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.97 / 1.51 | 1.26 / 0.98 / 1.54 | 7.5 ug/rtHz floor at tt |
+| power from supply and references, at tt | 1.6 mW max | 0.686 | 0.687 | |
+| differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.4 / 89.3 / 89.6 | 89.6 / 89.5 / 89.8 | |
+| output CM loop phase margin | 60 deg min | 105.1 / 104.0 / 106.1 | 105.8 / 104.8 / 106.9 | |
+| input CM loop phase margin | 60 deg min | 94.1 / 94.3 / 94.5 | 94.1 / 93.9 / 94.5 | |
+| bias start-up time after a 10 ms ramp | 50 us max | 0 / 0 / 0 | 0 / 0 / 0 | |
+| bias reference current at the end of start-up | 1 uA min | 9.99 / 7.56 / 13.18 | 9.99 / 7.56 / 13.18 | |
+| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 17.6 / 14.6 / 16.9, unmet | 18.7 / 15.3 / 18.2, unmet (a) | |
 
-(a) Read with gear integration at reltol 1e-4, which is not converged for a line of tens of uV. The
-worst tt sample reads 59.63 dB there and 67.24 dB at trapezoidal reltol 1e-6. The supply and fold
-benches now run trapezoidal integration at reltol 1e-4 with trtol 0.5, which reads the line to about
-1 dB (doc/notes/simulation-rate.md).
-
-(b) Not a row in that run. The supply deck at trapezoidal reltol 1e-4 with trtol 1, schematic,
-nominal sample (third design review, doc/design_review.rst).
+The supply bench reads the 20 kHz line to about 1 dB: its setting (trapezoidal integration at
+reltol 1e-4 with trtol 0.5) lies within 1 dB of the mean of trapezoidal integration at 1e-6 and
+gear at 1e-7 at every corner and on the worst tt sample (doc/notes/simulation-rate.md). The drawn
+charge amplifier's own configuration (signoff/chargeamp.toml) runs the channel on Magic's
+extraction with the fingers apart, and read 195.4 / 173.2 / 220.9 mV in the same CI run. The
+model's noise floor is for the tt estimate of 1.26 aF/rtHz injected, 7.0 ug/rtHz at 180 fF/g;
+the ADC's sampling folds the rest in (doc/spectrum.txt).
 
 The full tables are `build/signoff/mekchop/spec/table.md` and `build/signoff/chargeamp/spec/table.md`
 after a run. The block benches that no row uses (switches, phasegen_timing, settling, headroom)
 have their figures in doc/design_review.rst and the rail bench in doc/notes/supply-line-trace.md.
-`make crossings` keeps its record in doc/crossings.txt and `make mismatch` in doc/mismatch.txt. How the supply row got where it is, with
-every earlier figure, is in doc/notes/supply-rejection-history.md.
+`make crossings` keeps its record in doc/crossings.txt and `make mismatch` in doc/mismatch.txt.
+How the supply row got where it is, with every earlier figure, is in
+doc/notes/supply-rejection-history.md.
 
 ![Channel output over a +100 fF step at tt](doc/plots/step_tt.png)
 
-The channel bench at tt on the extracted core (signoff sim on commit c7de2d3 with the channel
-configuration's layout key): the output settles to its offset, then steps by 195.5 mV at 70 us. The
+The channel bench at tt on the extracted core (signoff sim on commit c7de2d3 with the charge
+amplifier's layout key of commit 1d6c53b): the output settles to its offset, then steps by 195.5 mV at 70 us. The
 kicks every 10 us are the hub ADC's 2 pF connecting to the filter. `make datasheet-plots` draws this
 plot and the transfer curve of doc/datasheet.md.
 
@@ -106,11 +107,11 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench takes
-FIGURE(CI wall time, CI on the extracted core) on this machine's 8 cores and
-FIGURE(CPU minutes of user and system time, CI on the extracted core)
-(`time bash .ci/run` in a fresh clone with an empty HOME and nothing else running). That is over the 30 minutes aimed at, which is recorded rather than bought with an
-unconverged line or fewer mismatch samples. The supply bench's 33 runs take most of it.
+The whole `.ci/run` on the extracted core with the converged supply bench took CI_TIME
+(`time bash .ci/run` on commit daf2a70, in a fresh clone with an empty HOME). That is over the
+30 minutes aimed at, which is recorded rather than bought with an unconverged line or fewer
+mismatch samples. The supply bench's 34 runs take most of it. The last run before this change
+(commit 76ab06f, schematic rows, gear at reltol 1e-4) took 28.9 min and 208.3 CPU minutes.
 
 ## Layout
 
@@ -134,18 +135,17 @@ The picture is generated by `make layout-plot` (scripts/plot_layout.py).
 
 Each is listed with its runs in `signoff/pending`.
 
-- The real-number model is being written: its agreement row, its 1 g, 34 Hz spectrum, noise floor and
-  long linearity sweeps, and the planted fault that must move one of its figures.
-- The supply row on the worst mismatch sample at ss_cold and ff_hot is shown only outside CI, and
-  `make mismatch` last ran before the rail's present amplifier (3 of 30 ff_hot samples under 60 dB).
-- Nonlinearity at ff, 1.62 V, 85 C is 0.821 % against 0.5 %, because the PMOS cascode leaves
-  saturation at the top of the swing.
-- Supply rejection at ff, 1.62 V, 85 C read 59.24 dB, because the switch-gate rail is in dropout at
-  1.62 V.
+- Supply rejection at ff, 1.62 V, 85 C with low passives reads 57.9 dB against 60 dB, because the
+  switch-gate rail is in dropout at 1.62 V.
+- Nonlinearity at ff, 1.62 V, 85 C with low passives is 0.752 % against 0.5 %, because the PMOS
+  cascode leaves saturation at the top of the swing; the headroom bench also misses at three
+  crossings.
 - The input CM loop has 22.4 to 23.1 dB of gain against 40 dB, which sets the corner offsets.
-- The headroom bench misses at three crossings.
-- The supply budget's shares have been traced only at the old integration setting, and the repairs
-  of the demodulator's injection, the CMFB's two sets and the ADC fold are not in the circuit yet.
+- The supply path's repairs (the share-by-share trace at the converged setting, the CMFB's sets
+  swapped once a period, the 500 kHz ripple into the filter, the four divider states, a rail that
+  regulates at 1.62 V) are not in the circuit yet.
+- The supply row on the worst mismatch sample is shown at tt only; `make mismatch` has not run on
+  the extracted core at the converged setting.
 - CI is over its 30-minute aim.
 
 ## Layout of the repository

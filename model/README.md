@@ -65,7 +65,17 @@ Every name must be in the parameter file, one `name value` a line, with `#` star
 | c_adc_pf | pF | hub ADC sampling capacitor a side | 2 |
 | adc_period_us, adc_track_us, adc_start_us | us | hub ADC timing | 10, 2, 8 |
 
-typical.params, ss_cold.params and ff_hot.params hold values from the loop and headroom benches
+The model bench (scripts/model_bench.tcl, row model_agreement) writes its own parameter file in
+each run folder at each corner. It reads vp, a0_db, tau_ns, t_icm_db, the offset, injection,
+residue and window from one 130 us run of the extracted channel (the OTA's gain as the change of
+op - on over the change of elp - eln between the halves at +100 fF), and the capacitors and
+resistors from the netlists with the kit's unit values at the corner. That run's swing is only
++-0.1 V a side, so the bench sets a0_fs_db equal to a0_db and its model is linear. Without the
+-e/(K(1 + T)) term of the input CM factor the bench's errors would read -0.13, +0.15 and +0.08 %
+at tt, ss_cold and ff_hot instead of -0.11, +0.46 and -0.24 %, so that term of the plan may
+belong in the offset rather than in the gain; it stays until a run with a larger e shows which.
+
+typical.params, ss_cold.params and ff_hot.params, which the records use, hold values from the loop and headroom benches
 at each corner (signoff sim on commit c7de2d3, schematic), with the MIM values scaled to the cap
 corner. Offset, injection and residue are zero in them until the model bench reads them from a
 zero-input transient. The loop and headroom benches read their loop gains at 10 kHz, which is

@@ -19,3 +19,7 @@ The DC levels were set by 1 Gohm resistors (icm to each input, op to in-, the CM
 Each DC path is now 1 Mohm behind a 1 MH inductor. At DC this is 1 Mohm, which keeps the solve well conditioned and the leakage drop under 1 mV. Over the AC range (1 kHz and up) the inductor is open, and the loop bench reads the same figures as with 1 Gohm on the first cut's netlists (within 0.1 dB and 0.1 degree at the three corners and the crossings). A `.nodeset` puts in+, in-, icm, op and on at vcm, and `itl1` is raised to 1000.
 
 Each operating point is also checked before its AC analysis: op within 50 mV of its target, on and icm near vcm, vbp at least 0.3 V below vdd. A bad point is solved again with the output offset source moved by 1 uV, up to four times. The benches print `*_retries`; none was needed in the runs recorded in doc/crossings.txt. If all tries fail, the loop bench prints a zero phase margin so that the row fails.
+
+## On the drawn cell
+
+The loop and noise benches now run on the chargeamp cell as signoff hands it over, the extraction in the channel configuration (scripts/open_loops.tcl opens the same three loops by moving the gates of the devices it finds by their nets). In the cell runs at tt and ff_hot the first Newton solve fails ("Dynamic gmin stepping failed") and true gmin stepping then converges, with no transient fallback. That point agrees within about 1e-9 V with a version of the deck that converges directly, and the loop deck's level check passes with no retry at every corner. The trigger is the cell's own cancellation drive on cdrv, which the old parts-built bench fed through 50 ohm instead. The noise deck does not check its operating point.
