@@ -318,7 +318,8 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - serious
      - The 30 samples stay, since fewer would ease the row. The 30-minute aim is recorded as
        missed, with its figures, and the rest of CI stays as lean as it is.
-     - CI on the extracted core (commit daf2a70): CI_TIME, recorded in the README. The last CI run
+     - CI on the extracted core (commit daf2a70): 46.6 min on 8 cores and 343.8 CPU minutes of user
+       and system time, recorded in the README. The last CI run
        before it (commit 76ab06f, schematic rows, gear 1e-4) took 28.9 min and 208.3 CPU minutes.
    * - 21
      - The supply row misses at ff, 1.62 V, 85 C, a point inside the specification's ranges

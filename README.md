@@ -51,9 +51,9 @@ netlist with estimated wire loads in every column, and signoff's own lines call 
 | sensitivity per +100 fF | 170 to 230 mV | 195.5 / 173.3 / 220.9 | 198.0 / 175.3 / 224.3 | 195.2 / 174.0 / 220.4 |
 | model sensitivity against the transistors | 2 % max | | | -0.11 / +0.46 / -0.24 |
 | sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.18 to 0.12 / -0.42 to 0.17 / -0.21 to 0.20 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | OFFSET_3S | -2.00 to 2.17 | |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.66 to 2.92 | -2.00 to 2.17 | |
 | 20 mV, 20 kHz supply tone rejection | 60 dB min | 66.7 / 70.2 / 64.6 | 67.2 / 68.6 / 65.3 (a) | |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | WORST_SAMPLE | 59.6, unmet (a) | |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 63.5 (sample 30), all 30 met | 59.6, unmet (a) | |
 | the same at ff, 1.62 V, 85 C | 60 dB min | 57.9, unmet | | |
 | nonlinearity over +-360 fF | 0.5 % max | 0.129 / 0.113 / 0.181 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
 | the same at ff, 1.62 V, 85 C | 0.5 % max | 0.752, unmet | 0.821, unmet | |
@@ -107,8 +107,9 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench took CI_TIME
-(`time bash .ci/run` on commit daf2a70, in a fresh clone with an empty HOME). That is over the
+The whole `.ci/run` on the extracted core with the converged supply bench took 46.6 min on this
+machine's 8 cores and 343.8 CPU minutes of user and system time (342.8 and 1.0)
+(`time bash .ci/run` on commit daf2a70, in a fresh clone with an empty HOME, nothing else running). That is over the
 30 minutes aimed at, which is recorded rather than bought with an unconverged line or fewer
 mismatch samples. The supply bench's 34 runs take most of it. The last run before this change
 (commit 76ab06f, schematic rows, gear at reltol 1e-4) took 28.9 min and 208.3 CPU minutes.

@@ -77,10 +77,10 @@ Runs named below:
 | | | 195.21 | 173.99 | 220.40 | model, with its parameters from the extracted channel, CI daf2a70 |
 | model against transistors (%) | 2 max | -0.11 | +0.46 | -0.24 | model and extracted, CI daf2a70 |
 | sensitivity change over supply and temperature (%) | +-2 | -0.18 to 0.12 | -0.42 to 0.17 | -0.21 to 0.20 | extracted, CI daf2a70 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | OFFSET_3S | | | extracted, CI daf2a70 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.66 to 2.92 | | | extracted, CI daf2a70 |
 | offset, nominal sample (mV) | | 0.73 | -2.25 | 4.18 | extracted, CI daf2a70 |
 | 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 66.7 | 70.2 | 64.6 | extracted, CI daf2a70 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | WORST_SAMPLE | | | extracted, CI daf2a70 |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 63.5 (sample 30), all 30 met | | | extracted, CI daf2a70 |
 | the same at ff, 1.62 V, 85 C (dB) | 60 min | | | 57.9, unmet | extracted, CI daf2a70 |
 | nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.129 | 0.113 | 0.181 | extracted, CI daf2a70 |
 | the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.752, unmet | extracted, CI daf2a70 |
@@ -183,7 +183,7 @@ Measured as mean and 3 sigma of the 30 samples on the schematic: -2.00 to 2.17 m
 b788968), so the stretch row's 5 mV is missed at ff_hot. The extracted core reads 0.73, -2.25 and
 4.18 mV on the nominal sample (supply bench, trapezoidal at reltol 1e-5, third design review) and
 1.15, -2.06 and 4.28 mV from the channel bench's window at dC = 0 (sim c7de2d3). The 30 samples on
-the extracted core read OFFSET_3S at tt (CI daf2a70). The corner offsets are the
+the extracted core read -1.66 to 2.92 at tt (CI daf2a70). The corner offsets are the
 input CM loop's residue, and they shrink in proportion to that loop's gain, which is 22.4 to 23.1 dB
 against the 40 dB that is planned.
 
@@ -310,4 +310,4 @@ These are open, and signoff/pending lists each with the runs that measured it:
   on the schematic at the old setting (ff_hot: 3 of 30 under 60 dB, offset 6.06 mV as mean and
   3 sigma against the stretch row's 5 mV), and tt and ff at 1.62 V have never run with samples.
 - CI takes longer than its 30-minute aim with the converged supply bench on the extracted core
-  (CI_TIME).
+  (46.6 min on 8 cores and 343.8 CPU minutes, CI daf2a70).
