@@ -12,6 +12,22 @@ proc figures::text {path} {
     return $content
 }
 
+# SPICE cards from lines: a line starting with + continues the card before it
+proc figures::cards {lines path} {
+    set cards {}
+    foreach line $lines {
+        if {[string match +* $line]} {
+            if {![llength $cards]} {
+                error "$path: continuation line before any card"
+            }
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
 # The last value printed as "name = number" for each wanted name
 proc figures::values {path names} {
     set found [dict create]

@@ -8,21 +8,6 @@
 # Every other line is passed through unchanged.
 source [file join [file dirname [info script]] figures.tcl]
 
-proc read_cards {path} {
-    set cards {}
-    foreach line [split [figures::text $path] \n] {
-        if {[string match +* $line]} {
-            if {![llength $cards]} {
-                error "$path: continuation line before any card"
-            }
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
-    }
-    return $cards
-}
-
 # adds value to the sum kept for net in the dictionary held by the variable named
 proc accumulate {sumsName net value} {
     upvar 1 $sumsName sums
@@ -79,7 +64,7 @@ figures::main {
         error "usage: tclsh merge_fingers.tcl IN OUT"
     }
 
-    set cards [read_cards $input]
+    set cards [figures::cards [split [figures::text $input] \n] $input]
     set header ""
     set ends 0
     set groups [dict create]

@@ -34,23 +34,16 @@ namespace eval open_loops {
 
 # Cards of a netlist in lower case: continuations joined, comments dropped
 proc open_loops::read_cards {path} {
-    set cards {}
+    set lines {}
     foreach line [split [figures::text $path] \n] {
         regsub {\s\$.*$} $line {} line
         set line [string tolower [string trim $line]]
         if {$line eq "" || [string match {\**} $line]} {
             continue
         }
-        if {[string match +* $line]} {
-            if {![llength $cards]} {
-                error "$path: continuation line before any card"
-            }
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
+        lappend lines $line
     }
-    return $cards
+    return [figures::cards $lines $path]
 }
 
 # name, nodes and the words after the nodes (model or value, then parameters)
