@@ -28,6 +28,27 @@ proc figures::cards {lines path} {
     return $cards
 }
 
+# Runs ngspice on a deck in folder, where it writes its data files, with its output in log.
+# A non-zero exit, an error line or a failed measure fails the run, since ngspice goes on after
+# most of them and a failed measure keeps its old value.
+proc figures::ngspice {folder path log} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec stdbuf -oL ngspice -b $path < /dev/null > $log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $path: [lindex [split $message \n] 0] (see $log)"
+    }
+    foreach line [split [figures::text $log] \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|unable to open|undefined parameter|too (few|many) parameters} $line]} {
+            error "ngspice: [string trim $line] (see $log)"
+        }
+        if {[regexp -nocase {^\s*\.?meas\S*\s.*failed} $line]} {
+            error "a measure failed: [string trim $line] (see $log)"
+        }
+    }
+}
+
 # The last value printed as "name = number" for each wanted name
 proc figures::values {path names} {
     set found [dict create]

@@ -345,14 +345,7 @@ proc model_bench::error_pct {model transistor} {
 
 # the lines of one subcircuit, continuations joined
 proc model_bench::subckt_lines {text name} {
-    set joined {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $joined]} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
+    set joined [figures::cards [split $text \n] "the netlist of $name"]
     set inside 0
     set lines {}
     foreach line $joined {
@@ -454,19 +447,7 @@ proc model_bench::ngspice {folder deck name} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
-    # ngspice writes its data files where it runs
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $path < /dev/null > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $name.sp: [lindex [split $message \n] 0] (see $log)"
-    }
-    foreach line [split [figures::text $log] \n] {
-        if {[regexp {^\s*Error|simulation\(s\) aborted|Timestep too small} $line]} {
-            error "ngspice: [string trim $line] (see $log)"
-        }
-    }
+    figures::ngspice $folder $path $log
     return $log
 }
 

@@ -403,23 +403,10 @@ proc open_loops::run {deck} {
     puts $channel [join [concat $body [lrange $lines 1 end]] \n]
     close $channel
 
-    # ngspice writes its data files where it runs
     set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec stdbuf -oL ngspice -b $path < /dev/null > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $path: [lindex [split $message \n] 0] (see $log)"
-    }
+    figures::ngspice $folder $path $log
     set figures {}
     foreach line [split [figures::text $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|unable to open|undefined parameter|too (few|many) parameters} $line]} {
-            error "ngspice: [string trim $line] (see $log)"
-        }
-        if {[regexp -nocase {^\s*\.?meas\S*\s.*failed} $line]} {
-            error "a measure failed: [string trim $line] (see $log)"
-        }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
             lappend figures "$name = $value"
         }
