@@ -98,6 +98,9 @@ xadcz outpz outnz track trackb 0 vdd hub_adc
 .meas tran ripple_high max par('v(outp)-v(outn)') from=80u to=100u
 .meas tran ripple_low min par('v(outp)-v(outn)') from=80u to=100u
 .meas tran ripple_mv param='(ripple_high-ripple_low)*1000'
+.meas tran hold_ripple_high max par('v(v1z)-v(v2z)') from=80u to=100u
+.meas tran hold_ripple_low min par('v(v1z)-v(v2z)') from=80u to=100u
+.meas tran hold_ripple_mv param='(hold_ripple_high-hold_ripple_low)*1000'
 .meas tran adc_held find par('v(xadc.sample_p)-v(xadc.sample_n)') at=100u
 .meas tran adc_error_mv param='(adc_held-out_diff)*1000'
 .end

@@ -4,14 +4,17 @@ output filter response with the ADC load
 * demodulator source
 * Each hold node is refreshed by one 21 x 21 um sampling capacitor per 1 us half,
 * which acts as a resistor of 1/(f*Cs) at 20 kHz. Cs follows the kit's MIM corner.
+* The hold capacitors are the demodulator's own (33 x 33 um, netlist/demod.spice).
 .param csample={sw_cap_mim_ca*(21+sw_cap_mim_dw*1e6)**2}
 .param rdemod={1/(1e6*csample)}
 
-* through the demodulator
+* through the demodulator, into its hold capacitors
 vdrive_p drive_p 0 dc {vcm} ac 0.5
 vdrive_n drive_n 0 dc {vcm} ac -0.5
 rdemod_p drive_p v1 {rdemod}
 rdemod_n drive_n v2 {rdemod}
+xhold_p v1 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xhold_n v2 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xlpf v1 v2 outp outn 0 lpf
 cadc_p outp 0 2p
 cadc_n outn 0 2p

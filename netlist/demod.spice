@@ -31,9 +31,13 @@ xcap_c sample_c vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcap_d sample_d vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * hold capacitors
-* equal to the sampling ones, so each share moves v1 halfway to the new sample
-xhold_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xhold_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* 2.2 pF, two and a half times the sampling ones. Whatever op - on carries in both halves
+* arrives here with alternating sign, and a hold equal to the sampling capacitor kept a third of
+* it as 500 kHz ripple for the filter and the hub ADC, whose 10 us sampling folds its supply
+* sidebands to 20 kHz. A larger hold with a smaller filter capacitor would cut more, but the
+* ADC's 2 pF then holds the output back and the step settles slower.
+xhold_1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xhold_2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * wire estimate
 cwire_a sample_a vss 10f
