@@ -4,6 +4,79 @@
 
 A 20 mV, 20 kHz tone on vdd must leave 20 uV or less in outp - outn. Whatever repeats every half-period cancels in the demodulator, so only a part of op - on that follows the excitation and moves with vdd reaches the output. The plan splits the 20 uV into the reset's residue (5 uV), the input CM loop's residue on the cap corners' baseline (3 uV) and the mismatch path of the worst sample (8 uV).
 
+## Shares at the output
+
+The 20 uV at the output are now split five ways, and the trace reads each share on its own. Every figure below is a 20 kHz line at outp - outn, in uV, from the supply deck at its converged setting (trapezoidal, reltol 1e-4, trtol 0.5), on the extracted core.
+
+| share | budget | how it is read |
+|---|---|---|
+| signed op - on | 6 uV | line of the excitation's sign times op - on at the reads, times 0.7 |
+| demodulator injection | 4 uV | output line less the output line of an ideal copy of the demodulator (copy 0), as phasors |
+| hub ADC fold | 4 uV | half of copy 0's output line less copy 1's, whose ADC window is one half-period later |
+| reset residue | 3 uV | change of the first share, as phasors, when the clock's duty goes from 50 to 45 % |
+| input CM residue | 3 uV | twice the line of the sign times (in+ + in-)/2 at the reads, times 0.7 |
+
+A read is taken 10 ns before the samplers of the ending half open, that is before the falling edge of sh (end of half H, sign +1) or sl (end of half L, sign -1). The line is taken through a Hann window over the bench's five tone periods (40 to 290 us), and phases are against the tone on vdd. The factor 0.7 is the output filter's gain at 20 kHz. The sharing y <- (y + s)/2 adds 0.98 at 20 kHz, which we take as 1. Shares 4 and 5 are parts of op - on, so they are already inside share 1.
+
+The trace deck (bench/supply_trace.sp) is the supply deck with two extra copies of the demodulator. Each copy takes op and on through unity buffers, has switches without channel charge, the same MIM capacitors, the library's filter and its own copy of the hub ADC. Copy 0 tracks with the hub ADC and copy 1 tracks 1 us later. A 1 us shift reverses the excitation's sign at the ADC's samples, so the fold changes sign in copy 1 and everything else stays. By construction the output line is the phasor sum of the copies' mean (signed op - on through the real filter, printed as ideal_out_uv), the fold and the demodulator's share. The copies' samplers open 12 ns before every rising clock edge. A first version opened them with sh, and they then kept the few mV that the real samplers' channel charge puts on op and on as they open. At tt that showed up as 2.7 uV of demodulator share that the real holds never see.
+
+Note that v1 - v2 is already demodulated and must be read without the sign. Times the sign it shows the 500 kHz ripple's sidebands instead (132 uV at tt, against 7.8 uV read unsigned).
+
+### Running it
+
+Each run is one command, and the reset share needs a second run at 45 % duty:
+
+```
+signoff sim signoff/mekchop.toml supply_trace --corner tt --samples 0
+cp build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt/post.log work/trace_tt.log
+signoff sim signoff/mekchop.toml supply_trace --corner tt --samples 0 --at duty=0.45
+tclsh scripts/trace.tcl reset work/trace_tt.log build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt_duty_0.45/post.log
+signoff sim signoff/mekchop.toml supply_screen --corner tt --samples 0
+```
+
+Use `--at vdd=1.62 --at temp=85` for ff at 1.62 V and 85 C (a comma makes a sweep). A mismatch sample N is the run's deck with `.param MC_MM_SWITCH=1` in both places and `.option seed=N`, run with ngspice in its own folder beside cells.spice, then `tclsh scripts/trace.tcl trace.txt` there. The copies' vblock source assumes the fixture's clock (first rising edge at 100 ns) and moves with it if that ever changes.
+
+### Results
+
+All runs are bench/supply_trace.sp on the extracted core (build/layout/chargeamp_merged.spice, the drawn cell as it stands in this copy of the project), with no mismatch unless a sample is named. The runs at ss_cold, ff_hot and ff, 1.62 V, 85 C went through `signoff sim` as above. The tt runs, sample 30 and every run at 45 % duty are signoff's deck for that corner run with ngspice in work/. The tt run at 45 % duty was repeated through `signoff sim` with `--at duty=0.45` and printed the same figures to every digit. Lines in uV at the output, except B.
+
+| run | psrr_db | output line | signed op - on | demodulator | ADC fold | reset | input CM | copies' mean | traced B |
+|---|---|---|---|---|---|---|---|---|---|
+| budget | 60 or more | 20 | 6 | 4 | 4 | 3 | 3 | | 4e-4 |
+| tt | 66.63 | 9.33 | 2.88 | 0.12 | 7.66 | 0.32 | 0.29 | 2.78 | 2.1e-4 |
+| ss_cold | 70.17 | 6.20 | 6.69 | 0.09 | 0.40 | 0.39 | 3.40 | 6.34 | 4.8e-4 |
+| ff_hot | 64.80 | 11.51 | 2.43 | 0.62 | 10.70 | 1.49 | 2.02 | 3.00 | 1.7e-4 |
+| ff, 1.62 V, 85 C | 57.76 | 25.90 | 16.53 | 0.11 | 11.80 | 0.44 | 5.01 | 15.51 | 1.18e-3 |
+| tt sample 30 | 63.43 | 13.48 | 9.18 | 0.16 | 7.78 | 0.04 | 0.28 | 8.72 | 6.6e-4 |
+
+The row figure of each run agrees with the supply bench in CI on the same core (66.7, 70.2, 64.6, 57.95 and 63.48 dB), so the copies leave the channel alone. The copies' mean sits at 0.94 to 0.96 of the first share, so the 0.7 that refers share 1 to the output is about 5 % high, which is on the safe side. The exception is ff_hot (3.00 against 2.43 uV), where the first share is small and the mean keeps about 6 % of the fold: a 1 us shift turns the 480 and 520 kHz sidebands by 173 and 187 degrees, not exactly 180.
+
+We checked the fold once on the real hub ADC. With its own track window moved 1 us later (tt, work/trace_tt2_adc), the output line reads 6.83 uV at -138.6 degrees (69.33 dB). The copies predict 6.86 uV at -140.3 degrees for that run, and half the change of the real output line is 7.68 uV at 62.5 degrees, against 7.66 uV at 61.8 degrees from the copies.
+
+The static screen (bench/supply_screen.sp) runs the channel at dC = 0 with no tone for 50 us, twice, with vdd 50 mV under and over the corner's supply, and reads op - on at the end of each half over the last ten periods (settled to about 1 uV by then). B is (a_h - a_l)/2. Against the trace, whose B we give here in phase with the tone:
+
+| run | a_h | a_l | screen_b | traced B, in phase |
+|---|---|---|---|---|
+| tt | 0.016848 | 0.017118 | -1.35e-4 | -2.00e-4 |
+| ss_cold | 0.052444 | 0.051518 | 4.63e-4 | 4.78e-4 |
+| ff_hot | 0.016844 | 0.017462 | -3.09e-4 | -1.73e-4 |
+| ff, 1.62 V, 85 C | -0.0062354 | -0.0043005 | -9.67e-4 | -1.17e-3 |
+| tt sample 30 | 0.016628 | 0.017897 | -6.35e-4 | -6.54e-4 |
+
+The screen has the trace's sign at every point and its size within a factor of 1.8, reading low at tt (0.67) and at ff, 1.62 V, 85 C (0.82) and high at ff_hot. It is a screen and no more, so a design that passes it narrowly still needs the trace. Note that at ff, 1.62 V, 85 C its lower run sits at 1.57 V, under the supply range. The screens at tt, ss_cold and ff, 1.62 V, 85 C went through `signoff sim`, and the other two are the same decks run with ngspice in work/.
+
+### Reading
+
+The demodulator's own injection is 0.1 to 0.6 uV everywhere, well inside its 4 uV. The reset's share is 0.04 to 0.44 uV, except at ff_hot, where 45 % duty adds 1.49 uV to the signed share, still inside its 3 uV. Between two separate runs the same line moves by about 0.1 uV with the time steps alone (tt read 9.25 and 9.33 uV on two versions of the deck that differ only in the copies), so the smallest of these figures are at the trace's resolution.
+
+The hub ADC's fold is the largest share at tt and ff_hot (7.7 and 10.7 uV) and the second largest at ff, 1.62 V, 85 C (11.8 uV), against 4 uV. Mismatch does not move it (7.78 uV on sample 30). It comes from what op - on carries alike in both halves, which the demodulator turns into the 500 kHz ripple at the filter. The unsigned line of op - on at the reads (printed as unsigned_uv) is 0.93 to 1.30 mV over the five runs, that is 0.047 to 0.065 of the tone, where the static screen sees 0.017 at tt. At ss_cold the fold is only 0.40 uV although the unsigned line is the largest there (1.30 mV), so how much the ADC keeps also depends on where its track ends in the ripple. That was not traced further. Either cutting the ripple at the filter or the part of op - on that follows vdd in both halves would reduce this share.
+
+The signed share misses at ss_cold (6.7 uV), on tt sample 30 (9.2 uV) and at ff, 1.62 V, 85 C (16.5 uV), where B is 4.8e-4, 6.6e-4 and 1.18e-3 against 4e-4. At 1.62 V the switch-gate rail is in dropout and passes the tone, which we take to be why that point is the worst, though the trace does not show it. Sample 30 carries three times the nominal tt figure, so at tt that share is set by mismatch.
+
+The input CM residue misses at the cap corners, 3.4 uV at ss_cold (cap high) and 5.0 uV at ff, 1.62 V, 85 C (cap low), against 3 uV, and reads 0.3 uV at tt. This is the baseline e that the cancellation pair leaves at the cap corners, passed by the input CM loop's finite gain. It lies within 7 degrees of the signed share at both corners, so it makes about half of that share at ss_cold and a third at ff, 1.62 V, 85 C.
+
+The row misses only at ff, 1.62 V, 85 C (25.9 uV, 57.76 dB), where the signed op - on and the fold add. Sample 30 reads 63.43 dB, with the signed op - on reaching the output (copies' mean, 8.7 uV) at about 70 degrees from the fold.
+
 ## Failure
 
 With the supply bench starting the divide-by-four in its worst state, the worst of the 30 tt mismatch samples reads 55.77 dB (32 uV), and 4 of the 30 are under 60 dB (signoff sim, extracted core, commit 155c9d0).
