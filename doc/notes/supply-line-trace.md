@@ -24,13 +24,13 @@ Note that v1 - v2 is already demodulated and must be read without the sign. Time
 
 ### Running it
 
-Each run is one command, and the reset share needs a second run at 45 % duty:
+`make trace` runs the four cases of the record (doc/trace.txt). By hand, each run is one command, and the reset share needs a second run at 45 % duty:
 
 ```
 signoff sim signoff/mekchop.toml supply_trace --corner tt --samples 0
-cp build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt/post.log work/trace_tt.log
+cp build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt/post.log build/trace_tt.log
 signoff sim signoff/mekchop.toml supply_trace --corner tt --samples 0 --at duty=0.45
-tclsh scripts/trace.tcl reset work/trace_tt.log build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt_duty_0.45/post.log
+tclsh scripts/trace.tcl reset build/trace_tt.log build/signoff/mekchop.sim.supply_trace/spec/supply_trace/tt_duty_0.45/post.log
 signoff sim signoff/mekchop.toml supply_screen --corner tt --samples 0
 ```
 
@@ -38,7 +38,7 @@ Use `--at vdd=1.62 --at temp=85` for ff at 1.62 V and 85 C (a comma makes a swee
 
 ### Results
 
-All runs are bench/supply_trace.sp on the extracted core (build/layout/chargeamp_merged.spice, the drawn cell as it stands in this copy of the project), with no mismatch unless a sample is named. The runs at ss_cold, ff_hot and ff, 1.62 V, 85 C went through `signoff sim` as above. The tt runs, sample 30 and every run at 45 % duty are signoff's deck for that corner run with ngspice in work/. The tt run at 45 % duty was repeated through `signoff sim` with `--at duty=0.45` and printed the same figures to every digit. Lines in uV at the output, except B.
+All runs are bench/supply_trace.sp on the extracted core (the netlists of commit 92fbcb9, before the filter change of commit a46f1bf), with no mismatch unless a sample is named. The runs at ss_cold, ff_hot and ff, 1.62 V, 85 C went through `signoff sim` as above. The tt runs, sample 30 and every run at 45 % duty are signoff's deck for that corner run with ngspice by hand. The tt run at 45 % duty was repeated through `signoff sim` with `--at duty=0.45` and printed the same figures to every digit. Lines in uV at the output, except B.
 
 | run | psrr_db | output line | signed op - on | demodulator | ADC fold | reset | input CM | copies' mean | traced B |
 |---|---|---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ All runs are bench/supply_trace.sp on the extracted core (build/layout/chargeamp
 
 The row figure of each run agrees with the supply bench in CI on the same core (66.7, 70.2, 64.6, 57.95 and 63.48 dB), so the copies leave the channel alone. The copies' mean sits at 0.94 to 0.96 of the first share, so the 0.7 that refers share 1 to the output is about 5 % high, which is on the safe side. The exception is ff_hot (3.00 against 2.43 uV), where the first share is small and the mean keeps about 6 % of the fold: a 1 us shift turns the 480 and 520 kHz sidebands by 173 and 187 degrees, not exactly 180.
 
-We checked the fold once on the real hub ADC. With its own track window moved 1 us later (tt, work/trace_tt2_adc), the output line reads 6.83 uV at -138.6 degrees (69.33 dB). The copies predict 6.86 uV at -140.3 degrees for that run, and half the change of the real output line is 7.68 uV at 62.5 degrees, against 7.66 uV at 61.8 degrees from the copies.
+We checked the fold once on the real hub ADC. With its own track window moved 1 us later (tt, a copy of the deck with the fixture's track pulse delayed by 1 us), the output line reads 6.83 uV at -138.6 degrees (69.33 dB). The copies predict 6.86 uV at -140.3 degrees for that run, and half the change of the real output line is 7.68 uV at 62.5 degrees, against 7.66 uV at 61.8 degrees from the copies.
 
 The static screen (bench/supply_screen.sp) runs the channel at dC = 0 with no tone for 50 us, twice, with vdd 50 mV under and over the corner's supply, and reads op - on at the end of each half over the last ten periods (settled to about 1 uV by then). B is (a_h - a_l)/2. Against the trace, whose B we give here in phase with the tone:
 
