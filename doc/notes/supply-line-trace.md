@@ -63,7 +63,7 @@ The static screen (bench/supply_screen.sp) runs the channel at dC = 0 with no to
 | ff, 1.62 V, 85 C | -0.0062354 | -0.0043005 | -9.67e-4 | -1.17e-3 |
 | tt sample 30 | 0.016628 | 0.017897 | -6.35e-4 | -6.54e-4 |
 
-The screen has the trace's sign at every point and its size within a factor of 1.8, reading low at tt (0.67) and at ff, 1.62 V, 85 C (0.82) and high at ff_hot. It is a screen and no more, so a design that passes it narrowly still needs the trace. Note that at ff, 1.62 V, 85 C its lower run sits at 1.57 V, under the supply range. The screens at tt, ss_cold and ff, 1.62 V, 85 C went through `signoff sim`, and the other two are the same decks run with ngspice in work/.
+The screen has the trace's sign at every point and its size within a factor of 1.8, reading low at tt (0.67) and at ff, 1.62 V, 85 C (0.82) and high at ff_hot. It is a screen and no more, so a design that passes it narrowly still needs the trace. Note that at ff, 1.62 V, 85 C its lower run sits at 1.57 V, under the supply range. The screens at tt, ss_cold and ff, 1.62 V, 85 C went through `signoff sim`, and the other two are the same decks run with ngspice by hand.
 
 ### Reading
 
