@@ -102,9 +102,9 @@ xson on 0 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 * refresh holds vcm - vbn across the CMFB's sensing capacitors. Here 1 Mohm paths behind 1 MH
 * chokes do it, open over the whole AC range. Plain 1 Gohm paths let the operating point drift
 * on pA of leakage and often failed to converge once the input CM loop had 48 dB of gain.
-ldcp icm dcp 1meg
+ldcp icmdc dcp 1meg
 rdcp dcp elp 1meg
-ldcn icm dcn 1meg
+ldcn icmdc dcn 1meg
 rdcn dcn eln 1meg
 ldcf optap dcf 1meg
 rdcf dcf eln 1meg
@@ -117,3 +117,6 @@ rdcc dcc cmc 1meg
 * output levels for the headroom bench, 0 V elsewhere
 vshift op optap dc 0
 vcmshift cmshift 0 dc 0
+
+* icm offset from the inputs for the input CM loop at its swing ends, 0 V elsewhere
+vicmshift icm icmdc dc 0

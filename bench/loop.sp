@@ -98,6 +98,35 @@ echo "icm_pm_deg = $&icm_pm"
 let icm_tau = 1e9/(2*pi*icm_ugf_hz)
 echo "icm_tau_ns = $&icm_tau"
 
+* the same loop at the ends of its swing: icm moved by the excitation's charge on the Ci pair
+* while the sensing inputs stay on vcm
+foreach shift 0.28 -0.28
+  if $shift gt 0
+    set side = high
+  else
+    set side = low
+  end
+  alter vicmshift dc = $shift
+  set tries = 0
+  repeat 5
+    let nudge = $tries*1e-6
+    alter vshift dc = $&nudge
+    op
+    if (abs(v(op) - v(vcm)) lt 0.05) and (abs(v(on) - v(vcm)) lt 0.1) and (abs(v(icm) - v(vcm) - $shift) lt 0.05) and (v(vdd) - v(vbp) gt 0.3)
+      break
+    end
+    let next = $tries + 1
+    set tries = "$&next"
+  end
+  echo "icm_{$side}_retries = $tries"
+  let icm_at = (v(icm) - v(vcm))*1000
+  echo "icm_{$side}_mv = $&icm_at"
+  ac dec 10 1k 100k
+  let icms = -(v(elp) + v(eln))/(v(elp_sense) + v(eln_sense))
+  meas ac icm_{$side}_db find vdb(icms) at=1e4
+end
+alter vicmshift dc = 0
+
 * reset: the OTA in unity feedback through the Cf reset switch, in+ and icm on vcm
 alterparam icm_ac=0
 alterparam dm_ac=1
