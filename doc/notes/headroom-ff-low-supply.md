@@ -51,7 +51,7 @@ At ss_cold the line sits near 45 dB at every setting, so it is the circuit's and
 
 ### Third attempt, not taken
 
-The third attempt started from the second one's netlists and layout, unchanged (commits 0823620 and aee9503), and tested the hypothesis that its 45 dB at ss_cold on the drawn core came from the switch gates following vdd while the switch-gate rail is in dropout at 1.62 V. For exploration only, the rail was replaced by an ideal 1.5 V source in copies of the flattened supply decks. Every supply figure below is the supply bench at its converged setting (trapezoidal, reltol 1e-4, trtol 0.5), without mismatch samples, read by scripts/tone.tcl as CI reads it. "Drawn" is the merged extraction of the second attempt's layout (make extracted).
+The third attempt started from the second one's netlists and layout, unchanged (commits 0823620 and aee9503), and tested the hypothesis that its 45 dB at ss_cold on the drawn core came from the switch gates following vdd while the switch-gate rail is in dropout at 1.62 V. For exploration only, the rail was replaced by an ideal 1.5 V source in copies of the flattened supply decks. Every supply figure below is the supply bench at its converged setting (trapezoidal, reltol 1e-4, trtol 0.5), without mismatch samples, read by scripts/tone.tcl as CI reads it. The blocks around the charge amplifier are those of commit 92fbcb9. "Drawn" is the merged extraction of the second attempt's layout (make extracted).
 
 | supply bench | schematic | drawn |
 |---|---|---|
