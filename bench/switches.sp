@@ -1,4 +1,6 @@
 Mekchop switch table: on-resistance over 0.54 to 1.26 V, off-leakage at 85 C
+.include ../netlist/bias.spice
+.include ../netlist/phasegen.spice
 .include ../netlist/demod.spice
 .include ../netlist/switch.spice
 
@@ -8,8 +10,12 @@ Mekchop switch table: on-resistance over 0.54 to 1.26 V, off-leakage at 85 C
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 
-* gates
-von_gate on_source 0 {vdd}
+* gates as the phase generator drives them: an NMOS gate is high at the switch-gate rail, a
+* PMOS gate at vdd
+vrh vrefh 0 {vrefh}
+xbias vdd 0 vbn vbp vcn vcp bias
+xrail vdd 0 vrefh vbn vrst tap tap switch_rail
+eon_gate on_source 0 vrst 0 1
 ron_gate on_source on 50
 vonb_gate onb_source 0 0
 ronb_gate onb_source onb 50
@@ -64,8 +70,10 @@ vopen_a_cmfb open_a open_a_cmfb 0
 vopen_b_cmfb open_b open_b_cmfb 0
 xopen_cmfb open_a_cmfb open_b_cmfb off offb vdd 0 switch_small
 
-* Keep gmin well below the leakage being measured, it would add 1 pA at 0.9 V.
-.option gmin=1e-15
+* Keep gmin well below the leakage being measured, it would add 1 pA at 0.9 V. The closed
+* switches carry 1 mV, so node voltages are needed to about 1 uV: at the default tolerances the
+* readings followed the solution path (1.51 against 0.61 kohm for the same in+ reset).
+.option gmin=1e-15 reltol=1e-6 vntol=1e-10 abstol=1e-14
 
 .control
 * on-resistance at the corner's own supply and temperature

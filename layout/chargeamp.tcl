@@ -13,13 +13,13 @@ array set size {
     icm_tail   {15  1    2}
     icm_mirror {60  1    6}
     icm_cas    {60  0.5  6}
-    reset_n    {48  0.15 4}
-    reset_p    {48  0.4  8}
-    cf_reset_n {32  0.15 4}
-    cf_reset_p {32  0.45 8}
+    reset_n    {126 0.15 12}
+    reset_p    {112 0.4  10}
+    cf_reset_n {85  0.15 10}
+    cf_reset_p {75  0.45 12}
     drive_n    {20  0.15 4}
     drive_p    {60  0.35 12}
-    small_n    {4   0.15 1}
+    small_n    {24  0.15 2}
     small_p    {8   0.35 1}
 }
 

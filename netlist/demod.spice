@@ -1,9 +1,10 @@
 * Demodulating sample-and-hold
 
 .subckt demod_switch a b on onb vdd vss
-* carries the low end, 1.05 kohm at 0.72 V at ss_cold
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* carries mid-rail and up, 3.4 kohm worst (near 0.85 V) at ss_cold
+* carries the low end; 24 um because its gate is on the 1.51 V rail, which leaves it nearly off
+* above 0.8 V at ss_cold, while the PMOS width is held by its leakage
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* carries mid-rail and up, 4.3 kohm worst for the pair at ss_cold; 0.24 nA off at ff, 1.62 V, 85 C
 * The well stays on vdd. A well tied to the signal side forward-biases the
 * far junction once the switch is open and that side is the higher one.
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,31 +1,32 @@
 * phase generator and proof-mass driver
+
 * switch-gate rail
 * A switch's channel charge follows its gate's high level, and the part of it that stays
 * differs a little between the halves, so a gate driven from vdd turns supply noise into a
-* line with the excitation's sign. The drivers of the resets, the samplers and the CMFB
-* phases therefore run from a rail held at 1.6 V from vrefh. At 1.62 V the pass device is
-* fully on and the rail sits 9.5 to 13 mV under vdd, so at ss, 1.62 V, -40 C the switches see
-* nearly the gate drive that the switches bench gives them from vdd. tap and sense are joined
+* line with the excitation's sign. The NMOS gates of the resets, the samplers and the CMFB
+* therefore swing to a rail held at 1.51 V from vrefh, which still regulates at the 20 mV tone's
+* trough on a 1.62 V supply (87 mV of headroom at 1.60 V, ss, -40 C). tap and sense are joined
 * outside, so that a bench can open the loop.
 *
 * To hold the rail, the pass gate must move with vdd by 1 + gds/gm of the pass device, about
 * 1.2. The amplifier's own output follows vdd by the ratio of its pull-down's output resistance
 * to the sum of both, so its load is short and its input pair long: that ratio then sits near
-* what the pass device needs, and the loop only corrects the rest (68 dB at 1 kHz at tt, 45 dB
-* with the ratio at 0.7).
+* what the pass device needs, and the loop only corrects the rest. The load is lvt because
+* a standard PMOS diode at ss, -40 C takes about 1.15 V, which left the input pair's drain in
+* triode at 1.62 V and the rail in dropout.
 .subckt switch_rail vdd vss vrefh vbn vrst tap sense
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 unit, 4 uA
 xinr gate vrefh tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L = 2 for output resistance and matching, its offset moves the rail level only
 xinf mirror sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.5 so that the gate follows vdd, see above
-xout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ lvt, 9.5 mV of dropout at ss, 1.62 V, -40 C
-xrtop vrst tap vss sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 1.15 V from 1.6 V, 75 kohm in all
-xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=58.1
+xmir mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, see above
+xout gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass vrst gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ lvt, in triode at 1.62 V: 107 mV across at ss, -40 C with the loop still at 43 dB
+xrtop vrst tap vss sky130_fd_pr__res_high_po w=0.35 l=18.85 $ 1.15 V from 1.51 V, 75 kohm in all
+xrbot tap vss vss sky130_fd_pr__res_high_po w=0.35 l=61.95
 
 * Miller compensation: the pass gate is the dominant pole and the rail's 10 pF the second, with
 * the zero moved into the left half-plane by the series resistor
-xcc gatez vrst sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, 4.3 MHz crossover at tt, 48 dB of rejection at 20 kHz
+xcc gatez vrst sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF, 4.7 MHz crossover at tt, 49 dB of rejection at 20 kHz
 xrz gate gatez vss sky130_fd_pr__res_high_po w=0.35 l=43.2 $ 40 kohm, 66 degrees at ff_hot
 xcl1 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 pF in six, holds the drivers' edge charge
 xcl2 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -40,8 +41,8 @@ xcl6 vss vrst vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 p
 * clock buffer
 xck1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives six TGs and the reset gate
 xck1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xck2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xck2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and the 10 um reset NAND
+xck2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * divide by four, Johnson counter of two rising-edge flip-flops
 * Every one of the four states is in the count, so any power-up state is a valid start.
@@ -97,8 +98,8 @@ xrf first firstrc vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kohm
 xcf firstrc vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF, tau 4.8 ns
 xfd1n firstdb firstrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum after the RC
 xfd1p firstdb firstrc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfd2n firstd firstdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfd2p firstd firstdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfd2n firstd firstdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the 10 um reset NAND
+xfd2p firstd firstdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xre excd excrc vss sky130_fd_pr__res_high_po w=0.35 l=86 $ 80 kohm
 xce excrc vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF
 xed1n excl_b excrc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum after the RC
@@ -109,13 +110,18 @@ xed2p excl excl_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * switch-gate rail
 xrail vdd vss vrefh vbn vrst railtap railtap switch_rail
 
+* Gate levels: every NMOS switch gate (rst, sh, sl, ph1, ph2) swings to the rail, every PMOS
+* switch gate (rstb, shb, slb, ph1b, ph2b) to vdd. An on PMOS's channel charge does not
+* depend on its gate's high level, while an off PMOS gate 0.1 V under vdd leaks ten times more
+* at 85 C, and a rail-high PMOS gate put the samplers at 2.8 nA at ff, 1.62 V, 85 C.
+
 * reset
-xrnn1 rstb ck rn_x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 560 fF of reset PMOS gates on rstb
-xrnn2 rn_x firstd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnpa rstb ck vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnpb rstb firstd vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 350 fF of reset NMOS gates
-xrip rst rstb vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnn1 rstb ck rn_x vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.3 pF of reset PMOS gates on rstb
+xrnn2 rn_x firstd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrnpa rstb ck vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrnpb rstb firstd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.93 pF of reset NMOS gates
+xrip rst rstb vrst vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * excitation and proof-mass driver
 xebn excb excl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 fF of driver gate
@@ -127,29 +133,32 @@ xeap exc excb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xdrn mass excb vrefl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt because its source sits at vrefl, 100 ohm at ss, 1.62 V, -40 C
 xdrp mass excb vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 ohm at ss, 1.62 V, -40 C into 11.5 pF
 
-* sampling and CMFB phases of half H
-xhnn1 shb q1 hn_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 170 fF of switch gates on shb
+* sampling phases of half H
+xhnn1 shb q1 hn_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ samplers' PMOS gates and the phase logic on shb
 xhnn2 hn_x excl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhnpa shb q1 vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhnpb shb excl vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhin sh shb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 170 fF of switch gates
-xhip sh shb vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhjn ph1 shb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhjp ph1 shb vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhkn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhkp ph1b ph1 vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhnpa shb q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhnpb shb excl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhin sh shb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.28 pF of sampler NMOS gates
+xhip sh shb vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sampling and CMFB phases of half L
-xlnn1 slb q1b ln_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 170 fF of switch gates on slb
+* sampling phases of half L
+xlnn1 slb q1b ln_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnn2 ln_x excl_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlnpa slb q1b vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlnpb slb excl_b vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlin sl slb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 170 fF of switch gates
-xlip sl slb vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xljn ph2 slb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xljp ph2 slb vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlkn ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlkp ph2b ph2 vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnpa slb q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnpb slb excl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlin sl slb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlip sl slb vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CMFB phases
+* ph1 follows half H's sampling phase and ph2 half L's, so the two refresh sets swap every half.
+xhjn ph1 shb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.52 pF of CMFB NMOS gates
+xhjp ph1 shb vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhkn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 pF of CMFB PMOS gates
+xhkp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xljn ph2 slb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xljp ph2 slb vrst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlkn ph2b ph2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlkp ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimate
 cw1 ck vss 10f
@@ -157,4 +166,6 @@ cw2 ckb vss 10f
 cw3 q1 vss 10f
 cw4 excl vss 10f
 cw5 excb vss 10f
+cw6 shb vss 10f
+cw7 slb vss 10f
 .ends
