@@ -27,17 +27,17 @@ Rail bench (signoff sim signoff/mekchop.toml rail --corner CORNER --schematic, c
 | fast_hot_low_supply | 1.515 V | 28.3 dB | 75.4 deg | 29.4 dB | 28.3 dB | 29.4 dB | 105 mV | 86 mV |
 | fast_passives_high | 1.517 V | 43.5 dB | 75.5 deg | 45.1 dB | 29.7 dB | 30.6 dB | 106 mV | 86 mV |
 
-At the rail's level an lvt NMOS at ss, -40 C stops conducting near 0.8 V, where the PMOS still fights its body effect, so the switches were widened. A rail-high PMOS gate was tried first and put the samplers at 2.8 nA of leakage at ff, 1.62 V, 85 C, which is why the PMOS gates stay on vdd. The switches bench now drives the NMOS gates from a copy of the rail and the PMOS gates from vdd.
+At the rail's level an lvt NMOS at ss, -40 C stops conducting near 0.8 V, where the PMOS still fights its body effect, so the switches were widened. A rail-high PMOS gate was tried first and put the samplers at 2.8 nA of leakage at ff, 1.62 V, 85 C, which is why the PMOS gates stay on vdd. The switches bench now drives the NMOS gates from a copy of the rail and the PMOS gates from vdd. It also solves to about 1 uV (reltol 1e-6, vntol 1e-10): each closed switch carries 1 mV, and at the default tolerances the in+ reset read 1.51 or 0.61 kohm on the same netlist depending on the solution path.
 
 | switch | NMOS W/L | PMOS W/L | worst on-resistance at ss, 1.62 V, -40 C (limit) | leakage at 85 C, worst of 1.62 and 1.98 V (limit) |
 |---|---|---|---|---|
-| in+ and icm reset (switch_vcm_reset) | 128/0.15 (was 48) | 112/0.4 (was 48) | 0.603 kohm (0.65) | 819 pA (1000) |
+| in+ and icm reset (switch_vcm_reset) | 126/0.15 (was 48) | 112/0.4 (was 48) | 0.606 kohm (0.65) | 818 pA (1000) |
 | Cf reset (switch_cf_reset) | 85/0.15 (was 32) | 75/0.45 (was 32) | 1.243 kohm (2) | 218 pA (300) |
 | sampler (demod_switch) | 24/0.15 (was 4) | 8/0.35 | 4.338 kohm (5) | 238 pA (300) |
 | CMFB (switch_small) | 24/0.15 (was 4) | 8/0.35 | 4.338 kohm (5) | 238 pA |
 
-The on-resistances are those of ss_cold and slow_cold, and slow_passives_low reads 0.600, 1.235 and 4.322 kohm. The leakage figures are those of ff_hot and the two fast crossings, all at 1.62 V. The Cf reset's halves were scaled by the same factors as the in+ reset's to keep the injection balance between in- and in+.
+The on-resistances are those of ss_cold and slow_cold, and slow_passives_low reads 0.603, 1.235 and 4.322 kohm (switches bench, commit cb67da5, schematic). The in+ reset's NMOS is 126 um rather than the 128 um first chosen, because 12 fingers of 10.5 um keep the drawn column within 15 um of its substrate tap (LU.2); it reads 0.606 kohm. The leakage figures are those of ff_hot and the two fast crossings, all at 1.62 V. The Cf reset's halves were scaled by the same factors as the in+ reset's to keep the injection balance between in- and in+.
 
 The drivers were sized for the new gate loads (rstb 1.3 pF, rst 0.93 pF, ph1 and ph2 0.52 pF). The rail dips by about 130 mV when the reset closes and is back within 0.6 mV when it opens (phasegen_timing bench), so the reset's release sees the regulated level.
 
-With the gates on this rail and the old CMFB swap every half, the supply bench at ff, 1.62 V, 85 C reads 57.62 dB against 57.75 dB before (schematic, nominal, work/exp/half_swap), so at that point the gate drive was not what limits the row. The CMFB's once-per-period swap that came with this change costs about 8 to 23 dB on the nominal runs (doc/notes/cmfb-period-swap.md).
+With the gates on this rail and the CMFB swap every half, the supply bench at ff, 1.62 V, 85 C reads 57.62 dB against 57.75 dB before (schematic, nominal, a copy of the flattened deck), so at that point the gate drive is not what limits the row. The CMFB's swap once per period, which the plan asked for with this change, cost 8 to 23 dB on the nominal runs and was not taken (doc/notes/cmfb-period-swap.md).
