@@ -341,3 +341,97 @@ The input loop's 40 dB must hold over an icm swing of about +-0.28 V. Two device
 inversion need about 154 mV each at 85 C, so the headroom budget no longer asks for a folding source
 30 to 50 mV above saturation. The plan puts the MIM corner's share of sensitivity at -11.3 % and
 +13.9 %, and the kit's Cf of 1.124 and 0.882 pF at ss_cold and ff_hot gives -11.0 % and +13.4 %.
+
+Repairs of the supply path and the headroom row
+===============================================
+
+Each repair that findings 17 to 19 and 21 asked for, with the run that shows it. "Extracted" runs
+are on the drawn core after its switch columns were widened (commit cb67da5 and later, same
+netlists); the other blocks are schematics in every run. "States" is ``make states`` on commit
+cb67da5 (doc/states.txt), the supply bench from each of the four divide-by-four states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 40
+
+   * - Finding
+     - Repair
+     - Taken
+     - Run and result
+   * - 17
+     - The supply-line trace share by share at the converged setting (scripts/trace.tcl on
+       bench/supply_trace.sp, ``make trace``), and the static screen B = (A_H - A_L)/2
+       (bench/supply_screen.sp).
+     - yes
+     - Trace on the extracted core of commit 92fbcb9 (doc/notes/supply-line-trace.md): signed
+       op - on 2.9, 6.7, 2.4 and 16.5 uV at tt, ss_cold, ff_hot and ff, 1.62 V, 85 C, 9.2 uV on tt
+       sample 30, against 6 uV. The screen has the trace's sign everywhere and its size within
+       1.8 times (tt: -1.35e-4 against -2.0e-4).
+   * - 18
+     - A budget line for the demodulator's own injection (4 uV).
+     - yes
+     - Traced at 0.09 to 0.62 uV at the three corners and at ff, 1.62 V, 85 C (commit 92fbcb9,
+       extracted), within budget.
+   * - 18
+     - The 500 kHz ripple into the filter cut with a hold larger than the sampling capacitor.
+     - yes
+     - Hold 2.2 pF (was 0.89 pF), filter 490 kohm and 1.46 pF (was 300 kohm and 3.7 pF). The
+       demod_block bench's hold ripple falls from 36.3 to 17.4 mV at tt, the 20 kHz pole is
+       20.3 to 20.8 kHz at every corner and crossing, the step's tail stays at 10.5 us, the
+       channel at tt reads 195.40 mV and the drift at tt -0.29 to +0.16 % (commit a46f1bf,
+       doc/notes/filter-ripple.md). The ADC's fold falls from 7.66 to 5.69 uV at tt and from
+       11.8 to 9.0 uV at ff, 1.62 V, 85 C (trace, extracted), still over its 4 uV, and is listed
+       in signoff/pending.
+   * - 18
+     - The CMFB's refresh sets swapped once per whole period.
+     - no
+     - Built and measured (doc/notes/cmfb-period-swap.md): 49.9 to 51.6 dB at every corner
+       against 57.6 to 74.5 dB with the swap every half (schematic). The CMFB switches make the
+       line (58.2 dB with them ideal). The sets still swap every half, and the repair is listed
+       in signoff/pending.
+   * - 18
+     - The four divide-by-four states once a corner at the converged setting, the worst kept in
+       CI.
+     - yes
+     - States: 67.1 to 73.4 dB at tt, 68.0 to 76.1 dB at ss_cold, 65.3 to 67.8 dB at ff_hot and
+       60.0 to 61.6 dB at ff, 1.62 V, 85 C. The supply and fold benches start in q1 = 1, q2 = 0,
+       the worst for that row (bench/divider_start.spice).
+   * - 19
+     - A switch-gate rail that regulates over the whole supply range, the tone's trough at
+       1.62 V included.
+     - yes
+     - The rail sits at 1.51 V with 86 to 87 mV of headroom at 1.60 V, and rejects the tone at
+       1.62 V by 42.2 dB at ss_cold, 38.7 dB at tt and 29.4 dB at ff (rail bench, schematic,
+       doc/notes/switch-gate-rail-low-supply.md). NMOS gates swing to it and PMOS gates to vdd.
+   * - 19
+     - The switch table met again with that gate drive at ss, 1.62 V, -40 C.
+     - yes
+     - Switches bench (commit cb67da5, schematic): in+ and icm resets 0.606 kohm, Cf reset
+       1.24 kohm, samplers and CMFB 4.34 kohm; leakage at 85 C 218 pA (Cf reset), 238 pA
+       (samplers) and 818 pA (in+ and icm resets). The layout's switch columns were widened to
+       match (DRC clean, LVS match, 54,986 um2).
+   * - 19
+     - Headroom, third attempt: the stack judged on the supply bench at 1.62 V and on the headroom
+       bench, on the drawn core.
+     - no
+     - The second attempt's stack with a regulated rail met nonlinearity_fast_low_supply (0.149 %,
+       drawn) but read 1.17 % of nonlinearity and 44.39 dB at ss_cold on its drawn core, because
+       its folding node leaves the reset loop at 43 degrees and an 83 uV reset residue
+       (doc/notes/headroom-ff-low-supply.md). Listed with its three attempts.
+   * - 19
+     - The input CM loop at 40 dB or more over its icm swing.
+     - no
+     - The loop bench now prints the gain at the ends of the swing: 18.5 to 23.6 dB there and
+       22.4 to 23.1 dB at vcm (extracted). The cascoded amplifier that reads 46 to 50 dB goes
+       with the stack of the third attempt. Listed.
+   * - 21
+     - supply_rejection_fast_low_supply met in CI.
+     - yes
+     - 60.02 to 61.57 dB over the four states (extracted), against 57.95 dB before the rail.
+       The margin is inside the bench's 1 dB reading accuracy.
+   * - 19, 21
+     - ``make mismatch`` on the extracted core at ss_cold, ff_hot, and tt and ff at 1.62 V; then
+       ``make crossings`` again.
+     - not run
+     - make mismatch is about 1000 CPU minutes and has not run on this circuit; it is listed in
+       signoff/pending. The target now gives each case its supply and temperature.
