@@ -274,10 +274,9 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - The budget is on what carries the excitation's sign, B = (A_H - A_L)/2, 4e-4 or less,
        measured as the supply-line trace does at a converged setting. A two-run static bench
        prints B as a screen only.
-     - Open. Neither the static screen nor a trace at the converged setting exists yet. The
-       traces so far, at gear 1e-4 (schematic, doc/notes/supply-line-trace.md), put 18.5 uV in
-       signed op - on at ff_hot before the rail (commit 86af8cd) and 26.2 uV on tt sample 9 with
-       it (commit 990945e), against 6 uV at the output for this share.
+     - Built: the trace and the screen (see the repairs below). The signed share reads 2.4 to
+       6.7 uV at the three corners and 16.5 uV at ff, 1.62 V, 85 C (commit 92fbcb9, extracted),
+       over its 6 uV at ss_cold and there; listed in signoff/pending.
    * - 18
      - Three first-order paths had no budget line. The demodulator's switches inject after the
        sign (ff_hot: 11.6 uV in v1 - v2 against 1.1 uV in signed op - on). The CMFB's refresh
@@ -289,11 +288,9 @@ and fold benches on their converged setting. "Sim c7de2d3" is
        once per whole period, so each serves one H and one L. The 500 kHz ripple into the filter
        is cut, for example with a hold larger than the sampling capacitor. The four counter
        states run once a corner at the converged setting, and the worst stays in CI.
-     - Open; none of these repairs is in the circuit yet. The figures are those of the failing
-       case, at gear 1e-4 on the schematic (commit 86af8cd for the states, commit 2b2f594 for
-       sample 16). The samplers' gates have run from the switch-gate rail since commit 1d0d745,
-       and the demodulator's share has not been read again. On tt sample 9, 19.0 uV of the
-       output line is in quadrature and already in v1 - v2 (commit 990945e), not traced further.
+     - Partly: the trace's budget lines, the larger hold and the four-state runs are in; the
+       CMFB swap once per period cost 8 to 23 dB and was not taken, and the ADC's fold stays over
+       its budget (see the repairs below, and signoff/pending).
    * - 19
      - The switch-gate rail is in dropout at 1.62 V, and headroom and supply were never shown
        together. The 1.6 V rail passes the tone at 1.62 V, so at tt or ff at 1.62 V the gates
@@ -305,12 +302,9 @@ and fold benches on their converged setting. "Sim c7de2d3" is
        met again at that gate drive at ss, 1.62 V, -40 C. tt and ff at 1.62 V run with their
        worst samples in ``make mismatch`` and in the crossings. Any headroom change is judged on
        the supply bench at 1.62 V as well.
-     - Open. Rail bench (commit fc36f86, schematic): in dropout at ss_cold, slow_passives_low and
-       fast_hot_low_supply, 9.5 to 13.0 mV under vdd, with 0.6, 0.4 and 1.6 dB of rejection at
-       20 kHz. The second headroom attempt read 44.81 dB at ss_cold at reltol 1e-6 on its drawn
-       core (commit fd9c9f2, doc/notes/headroom-ff-low-supply.md). The rows
-       nonlinearity_fast_low_supply (0.821 %, CI 76ab06f, schematic) and
-       supply_rejection_fast_low_supply hold the case in CI.
+     - Partly: the rail regulates at 1.51 V down to 1.60 V and the switch table holds at that
+       drive (see the repairs below). The third headroom attempt missed, so
+       nonlinearity_fast_low_supply stays listed; make mismatch has not run on this circuit.
    * - 20
      - CI's CPU budget cannot hold with a converged supply bench: 242 CPU minutes at the drawn
        core's landing, 190 of them in the 33 supply runs, and a setting 1.28 to 1.43 times as
@@ -330,8 +324,8 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - Kept as the locked row supply_rejection_fast_low_supply (ff_hot's process and passives at
        1.62 V and 85 C, 60 dB). The rail and supply-path repairs of findings 18 and 19 are to
        close it.
-     - Open. That row reads 57.9 dB on the extracted core at the converged setting (CI daf2a70).
-       Listed in signoff/pending while it misses.
+     - Met: 60.02 to 61.57 dB over the four divide-by-four states on the extracted core (make
+       states, commit cb67da5), inside the bench's 1 dB reading accuracy of the limit.
 
 Smaller points taken into the plan: with feedback from op alone the loop gain is beta·A_dm/2, so
 40 dB at full scale needs about 70 dB of differential OTA gain, not 63. The model carries the
