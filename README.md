@@ -16,15 +16,15 @@ interface for micro-capacitive acceleration sensors" (IET Science, Measurement a
             vrefh vrefl                                      vcm
               |     |                                         |
  clk ----> phasegen ---- mass ----> [sensor C1, C2] ---> elp, eln
- (2 MHz)      |  rst, exc, sh/sl, ph1/ph2 (switch gates on a 1.6 V rail)
+ (2 MHz)      |  rst, exc, sh/sl, ph1/ph2 (NMOS switch gates on a 1.51 V rail)
               v                                               v
  bias ----> chargeamp: ota + cmfb + icmfb, Cf, Ci pair, 2 x 5 pF cancellation pair,
               | op, on          reset and drive switches, dummy load on on
               v
-            demod: four sampling and two hold capacitors
+            demod: four 0.89 pF sampling and two 2.2 pF hold capacitors
               | v1, v2
               v
-            lpf: 300 kohm and 3.7 pF a side ---> outp, outn ---> hub ADC, 2 pF a side
+            lpf: 490 kohm and 1.46 pF a side ---> outp, outn ---> hub ADC, 2 pF a side
 ```
 
 The pins, operating conditions, error budget and advice on use are in doc/datasheet.md.

@@ -14,15 +14,15 @@ micro-capacitive acceleration sensors", IET Science, Measurement and Technology,
             vrefh vrefl                                      vcm
               |     |                                         |
  clk ----> phasegen ---- mass ----> [sensor C1, C2] ---> elp, eln
- (2 MHz)      |  rst, exc, sh/sl, ph1/ph2 (switch gates on a 1.6 V rail)
+ (2 MHz)      |  rst, exc, sh/sl, ph1/ph2 (NMOS switch gates on a 1.51 V rail)
               v                                               v
  bias ----> chargeamp: ota + cmfb + icmfb, Cf, Ci pair, 2 x 5 pF cancellation pair,
               | op, on          reset and drive switches, dummy load on on
               v
-            demod: four sampling and two hold capacitors
+            demod: four 0.89 pF sampling and two 2.2 pF hold capacitors
               | v1, v2
               v
-            lpf: 300 kohm and 3.7 pF a side ---> outp, outn ---> hub ADC, 2 pF a side
+            lpf: 490 kohm and 1.46 pF a side ---> outp, outn ---> hub ADC, 2 pF a side
 ```
 
 ## Pins
@@ -197,7 +197,7 @@ given as the input-referred density it would make alone. The parts add as square
 | reset noise stored on the inputs (62.4 uV rms, times the gate-to-output gain of 28.1 less 2) | 1.15 |
 | amplifier in the amplifying half, OTA and input CM loop together (0.718 mV rms in op - on from 200 kHz up) | 0.51 |
 | sampling capacitors' kT/C (0.9 pF a side) | 0.07 |
-| filter resistors (300 kohm a side) | 0.05 |
+| filter resistors (490 kohm a side since commit a46f1bf; 300 kohm in this run) | 0.05 |
 | total | 1.26 |
 
 The bench does not part the OTA from the input CM loop. At ss_cold and ff_hot the totals are 0.98
@@ -264,17 +264,19 @@ supply line moves by 2.4 uV or less against 50 % duty (see the table above). Kee
 45 to 55 %.
 
 **Start-up.** The bias needs no start-up time after a 10 ms supply ramp (0 us at every corner). The
-divide-by-four powers up in any of its four states, and the supply line depends on which, so the
-supply figures are those of the worst state. The output creeps to its offset over about 60 us from
+divide-by-four powers up in any of its four states, and the supply line depends on which by up to
+8 dB (doc/states.txt). The supply figures start in the state that is worst at ff, 1.62 V, 85 C. The output creeps to its offset over about 60 us from
 power-up and settles after a step with a time constant of about 10 us, so discard the first 70 us
 after power-up and allow about 60 us after a step.
 
-**Output.** The output is a passive filter with a source resistance of about 1.4 Mohm, so it must
-drive a capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler
-that tracks for less than a few microseconds will not settle to the filter's output at ss, -40 C.
-The 500 kHz ripple of the amplifier's offset stays on the output (about 6.5 mV peak to peak per
-20 mV of offset), so the hub ADC held a value 1.3 to 2.7 mV off the average in the demod_block
-bench, depending on where its sample falls.
+**Output.** The output is a passive filter with a source resistance of about 1.6 Mohm (the
+sampling capacitors' 1.1 Mohm into the 2.2 pF holds, then 490 kohm into 1.46 pF), so it must drive a
+capacitive load only. The ADC's sampling capacitor is part of the 20 kHz pole, and a sampler that
+tracks for less than a few microseconds will not settle to the filter's output at ss, -40 C. The
+hold takes the amplifier's offset as a 500 kHz ripple (17.4 mV peak to peak between v1 and v2 per
+20 mV of offset a side, half of what an equal hold left), and the hub ADC holds a value 1.0 to
+2.2 mV off the output's average per 20 mV of offset, depending on the corner and on where its sample
+falls (demod_block bench, commit a46f1bf, doc/notes/filter-ripple.md).
 
 **What not to do.**
 
