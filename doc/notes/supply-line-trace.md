@@ -77,6 +77,17 @@ The input CM residue misses at the cap corners, 3.4 uV at ss_cold (cap high) and
 
 The row misses only at ff, 1.62 V, 85 C (25.9 uV, 57.76 dB), where the signed op - on and the fold add. Sample 30 reads 63.43 dB, with the signed op - on reaching the output (copies' mean, 8.7 uV) at about 70 degrees from the fold.
 
+### With the larger hold
+
+After the hold grew to 2.2 pF and the filter became 490 kohm and 1.46 pF (commit a46f1bf, doc/notes/filter-ripple.md), the same trace on the extracted core, switch-gate rail still at 1.6 V:
+
+| run | psrr_db | output line | signed op - on | demodulator | ADC fold | input CM |
+|---|---|---|---|---|---|---|
+| tt | 68.42 | 7.59 | 2.86 | 0.10 | 5.69 | 0.29 |
+| ff, 1.62 V, 85 C | 58.50 | 23.77 | 16.14 | 0.26 | 9.01 | 5.01 |
+
+The fold falls by about a quarter at both points and the other shares stay, as they should. A fold inside 4 uV needs the ripple cut by about another half, or the part of op - on that follows vdd in both halves reduced. A demodulator that joins the H and L samples of one output before they reach the hold (for example during the reset interval, when both samplers are open) would cancel that part before the filter; it needs one more phase from the phase generator and has not been tried.
+
 ## Failure
 
 With the supply bench starting the divide-by-four in its worst state, the worst of the 30 tt mismatch samples reads 55.77 dB (32 uV), and 4 of the 30 are under 60 dB (signoff sim, extracted core, commit 155c9d0).
