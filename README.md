@@ -37,46 +37,50 @@ them low. The columns say how the charge amplifier was simulated. Every other bl
 netlist with estimated wire loads in every column, and signoff's own lines call every row
 "on the schematic" for that reason.
 
-- Extracted: the CI run of `make test` on commit daf2a70 (.ci/run in a fresh clone with an empty
+- Extracted: the CI run of `make test` on commit d8a5e7c (.ci/run in a fresh clone with an empty
   HOME), with the charge amplifier extracted from its layout by Magic (capacitance only, fingers
   merged by multiplier) under every row, and the supply and fold benches at their converged
-  setting. The start-up bench runs the bias alone, which is not drawn.
+  setting, starting in the divide-by-four state that is worst for the low-supply row. The start-up
+  bench runs the bias alone, which is not drawn. That run failed only on a pending row under which
+  nothing failed any more (nonlinearity_fast_low_supply, met); commit 65df714 removes the row and
+  changes nothing else.
 - Schematic: the CI run on commit 76ab06f, with the rows on the charge amplifier's netlist and the
   supply and fold benches at gear, reltol 1e-4, which is not converged (marked a).
-- Model: the real-number SystemVerilog model (model/), in the CI run of commit daf2a70 for its
-  agreement row, and in `make spectrum` and `make sweep` on commit 3c29f26 for its records.
+- Model: the real-number SystemVerilog model (model/), in the CI run of commit d8a5e7c for its
+  agreement row, and in `make spectrum` and `make sweep` on commit 3c29f26 for its records (before
+  the filter and hold of commit a46f1bf, whose values the parameter files now carry).
 
 | row | limit | extracted | schematic | model |
 |---|---|---|---|---|
-| sensitivity per +100 fF | 170 to 230 mV | 195.5 / 173.3 / 220.9 | 198.0 / 175.3 / 224.3 | 195.2 / 174.0 / 220.4 |
-| model sensitivity against the transistors | 2 % max | | | -0.11 / +0.46 / -0.24 |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.18 to 0.12 / -0.42 to 0.17 / -0.21 to 0.20 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.66 to 2.92 | -2.00 to 2.17 | |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 66.7 / 70.2 / 64.6 | 67.2 / 68.6 / 65.3 (a) | |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 63.5 (sample 30), all 30 met | 59.6, unmet (a) | |
-| the same at ff, 1.62 V, 85 C | 60 dB min | 57.9, unmet | | |
-| nonlinearity over +-360 fF | 0.5 % max | 0.129 / 0.113 / 0.181 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
-| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.752, unmet | 0.821, unmet | |
-| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.97 / 1.51 | 1.26 / 0.98 / 1.54 | 7.5 ug/rtHz floor at tt |
+| sensitivity per +100 fF | 170 to 230 mV | 193.8 / 172.1 / 218.5 | 198.0 / 175.3 / 224.3 | 194.3 / 173.2 / 219.2 |
+| model sensitivity against the transistors | 2 % max | | | +0.22 / +0.68 / +0.07 |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.24 to 0.34 / -0.43 to 0.28 / 0.33 to 0.73 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.64 to 3.14 | -2.00 to 2.17 | |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 68.2 / 76.1 / 67.8 | 67.2 / 68.6 / 65.3 (a) | |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 62.9 (sample 19), all 30 met | 59.6, unmet (a) | |
+| the same at ff, 1.62 V, 85 C | 60 dB min | 60.0 (within the bench's 1 dB) | | |
+| nonlinearity over +-360 fF | 0.5 % max | 0.154 / 0.159 / 0.170 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
+| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.439 | 0.821, unmet | |
+| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.99 / 1.51 | 1.26 / 0.98 / 1.54 | 7.5 ug/rtHz floor at tt |
 | power from supply and references, at tt | 1.6 mW max | 0.686 | 0.687 | |
 | differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.4 / 89.3 / 89.6 | 89.6 / 89.5 / 89.8 | |
-| output CM loop phase margin | 60 deg min | 105.1 / 104.0 / 106.1 | 105.8 / 104.8 / 106.9 | |
+| output CM loop phase margin | 60 deg min | 103.2 / 102.4 / 104.0 | 105.8 / 104.8 / 106.9 | |
 | input CM loop phase margin | 60 deg min | 94.1 / 94.3 / 94.5 | 94.1 / 93.9 / 94.5 | |
 | bias start-up time after a 10 ms ramp | 50 us max | 0 / 0 / 0 | 0 / 0 / 0 | |
 | bias reference current at the end of start-up | 1 uA min | 9.99 / 7.56 / 13.18 | 9.99 / 7.56 / 13.18 | |
-| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 17.6 / 14.6 / 16.9, unmet | 18.7 / 15.3 / 18.2, unmet (a) | |
+| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 15.4 / 14.7 / 15.0, unmet | 18.7 / 15.3 / 18.2, unmet (a) | |
 
 The supply bench reads the 20 kHz line to about 1 dB: its setting (trapezoidal integration at
 reltol 1e-4 with trtol 0.5) lies within 1 dB of the mean of trapezoidal integration at 1e-6 and
 gear at 1e-7 at every corner and on the worst tt sample (doc/notes/simulation-rate.md). The drawn
 charge amplifier's own configuration (signoff/chargeamp.toml) runs the channel on Magic's
-extraction with the fingers apart, and read 195.4 / 173.2 / 220.9 mV in the same CI run. The
+extraction with the fingers apart, and read 193.8 / 172.1 / 218.4 mV in the same CI run. The
 model's noise floor is for the tt estimate of 1.26 aF/rtHz injected, 7.0 ug/rtHz at 180 fF/g;
 the ADC's sampling folds the rest in (doc/spectrum.txt).
 
 The full tables are `build/signoff/mekchop/spec/table.md` and `build/signoff/chargeamp/spec/table.md`
 after a run. The block benches that no row uses (switches, phasegen_timing, settling, headroom)
-have their figures in doc/design_review.rst and the rail bench in doc/notes/supply-line-trace.md.
+have their figures in doc/design_review.rst and the rail bench in doc/notes/switch-gate-rail-low-supply.md.
 `make crossings` keeps its record in doc/crossings.txt and `make mismatch` in doc/mismatch.txt.
 How the supply row got where it is, with every earlier figure, is in
 doc/notes/supply-rejection-history.md.
@@ -107,12 +111,14 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench took 46.6 min on this
-machine's 8 cores and 343.8 CPU minutes of user and system time (342.8 and 1.0)
-(`time bash .ci/run` on commit daf2a70, in a fresh clone with an empty HOME, nothing else running). That is over the
-30 minutes aimed at, which is recorded rather than bought with an unconverged line or fewer
-mismatch samples. The supply bench's 34 runs take most of it. The last run before this change
-(commit 76ab06f, schematic rows, gear at reltol 1e-4) took 28.9 min and 208.3 CPU minutes.
+The whole `.ci/run` on the extracted core with the converged supply bench took 54.6 min on this
+machine's 8 cores and 401.1 CPU minutes of user and system time (400.0 and 1.1)
+(`time bash .ci/run` on commit d8a5e7c, in a fresh clone with an empty HOME, nothing else running).
+That is over the 30 minutes aimed at, which is recorded rather than bought with an unconverged line
+or fewer mismatch samples. The supply bench's 34 runs take most of it. The run of commit daf2a70,
+before the switches were widened for the 1.51 V rail and before the larger hold, took 46.6 min and
+343.8 CPU minutes on the same machine, and the one of commit 76ab06f (schematic rows, gear at reltol
+1e-4) 28.9 min and 208.3 CPU minutes.
 
 ## Layout
 
@@ -120,7 +126,7 @@ The charge amplifier is drawn by one Magic script, layout/chargeamp.tcl, from th
 generators, and `make layout` writes build/layout/chargeamp.gds. The 0.5 pF units of Cf, the Ci
 pair, the cancellation pair and the dummy load on on form one common-centroid array of 8 by 4 units
 in a ring of dummies, with the transistors above it: the reset and drive switches, the input CM
-amplifier, the OTA and the CMFB. The cell is 53,565 um² and passes DRC (the kit's KLayout deck and
+amplifier, the OTA and the CMFB. The cell is 54,986 um² and passes DRC (the kit's KLayout deck and
 Magic's full rules) and LVS in `signoff run signoff/chargeamp.toml`, which also simulates the
 channel with the extracted cell and catches the planted layout fault (Cf's bottom plates on the
 wrong output). `make extracted` writes the extraction with the fingers of each device merged by
@@ -136,17 +142,18 @@ The picture is generated by `make layout-plot` (scripts/plot_layout.py).
 
 Each is listed with its runs in `signoff/pending`.
 
-- Supply rejection at ff, 1.62 V, 85 C with low passives reads 57.9 dB against 60 dB, because the
-  switch-gate rail is in dropout at 1.62 V.
-- Nonlinearity at ff, 1.62 V, 85 C with low passives is 0.752 % against 0.5 %, because the PMOS
-  cascode leaves saturation at the top of the swing; the headroom bench also misses at three
-  crossings.
-- The input CM loop has 22.4 to 23.1 dB of gain against 40 dB, which sets the corner offsets.
-- The supply path's repairs (the share-by-share trace at the converged setting, the CMFB's sets
-  swapped once a period, the 500 kHz ripple into the filter, the four divider states, a rail that
-  regulates at 1.62 V) are not in the circuit yet.
+- The supply line's shares: the hub ADC's fold of the 500 kHz ripple, the excitation-signed
+  op - on at ff, 1.62 V, 85 C and the input CM residue at the cap corners are over their budgets,
+  although the supply rows are met (the low-supply row by 0.02 dB, inside the bench's 1 dB).
+- The CMFB's refresh sets swap every half, because the swap once per period that the plan asks for
+  cost 8 to 23 dB (doc/notes/cmfb-period-swap.md).
+- The input CM loop has 22.3 to 23.0 dB of gain at vcm and 18.5 to 23.5 dB at the ends of its swing,
+  against 40 dB, which sets the corner offsets.
+- The output stack meets the low-supply nonlinearity row (0.439 %) but not the plan's headroom
+  margins at the crossings; three attempts at a new stack are recorded in
+  doc/notes/headroom-ff-low-supply.md.
 - The supply row on the worst mismatch sample is shown at tt only; `make mismatch` has not run on
-  the extracted core at the converged setting.
+  this circuit.
 - CI is over its 30-minute aim.
 
 ## Layout of the repository
