@@ -62,8 +62,12 @@ not drawn. "Schematic" means every block from its netlist, and "model" the real-
 
 Runs named below:
 
-- CI daf2a70 is the CI run of `make test` on commit daf2a70 (.ci/run in a fresh clone with an
-  empty HOME), with every row on the extracted core and the supply bench at its converged setting.
+- CI d8a5e7c is the CI run of `make test` on commit d8a5e7c (.ci/run in a fresh clone with an
+  empty HOME), with every row on the extracted core, the supply bench at its converged setting and
+  in the divide-by-four state that is worst for the low-supply row. It failed only on a pending row
+  that nothing failed under any more; commit 65df714 removes that row and changes nothing else.
+- CI daf2a70 is the CI run on commit daf2a70, before the switch-gate rail moved to 1.51 V with the
+  switches widened for it and before the larger hold.
 - Sim c7de2d3 is `signoff sim signoff/mekchop.toml BENCH --corner C`, one run at a time, on
   commit c7de2d3 with the charge amplifier's layout key of commit 1d6c53b, so on the extracted
   core; its loop and noise runs still used the schematic's parts.
@@ -72,27 +76,31 @@ Runs named below:
 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 195.46 | 173.25 | 220.92 | extracted, CI daf2a70 |
+| sensitivity per +100 fF (mV) | 170 to 230 | 193.85 | 172.05 | 218.52 | extracted, CI d8a5e7c |
 | | | 198.0 | 175.3 | 224.3 | schematic, CI 76ab06f |
-| | | 195.21 | 173.99 | 220.40 | model, with its parameters from the extracted channel, CI daf2a70 |
-| model against transistors (%) | 2 max | -0.11 | +0.46 | -0.24 | model and extracted, CI daf2a70 |
-| sensitivity change over supply and temperature (%) | +-2 | -0.18 to 0.12 | -0.42 to 0.17 | -0.21 to 0.20 | extracted, CI daf2a70 |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.66 to 2.92 | | | extracted, CI daf2a70 |
-| offset, nominal sample (mV) | | 0.73 | -2.25 | 4.18 | extracted, CI daf2a70 |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 66.7 | 70.2 | 64.6 | extracted, CI daf2a70 |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 63.5 (sample 30), all 30 met | | | extracted, CI daf2a70 |
-| the same at ff, 1.62 V, 85 C (dB) | 60 min | | | 57.9, unmet | extracted, CI daf2a70 |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.129 | 0.113 | 0.181 | extracted, CI daf2a70 |
-| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.752, unmet | extracted, CI daf2a70 |
-| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.97 | 1.51 | extracted, CI daf2a70 |
+| | | 194.28 | 173.24 | 219.24 | model, with its parameters from the extracted channel, CI d8a5e7c |
+| model against transistors (%) | 2 max | +0.22 | +0.68 | +0.07 | model and extracted, CI d8a5e7c |
+| sensitivity change over supply and temperature (%) | +-2 | -0.24 to 0.34 | -0.43 to 0.28 | 0.33 to 0.73 | extracted, CI d8a5e7c |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.64 to 3.14 | | | extracted, CI d8a5e7c |
+| offset, nominal sample (mV) | | 0.78 | -2.23 | 4.23 | extracted, CI d8a5e7c |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 68.2 | 76.1 | 67.8 | extracted, CI d8a5e7c |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 62.9 (sample 19), all 30 met | | | extracted, CI d8a5e7c |
+| the same at ff, 1.62 V, 85 C (dB) | 60 min | | | 60.0 | extracted, CI d8a5e7c |
+| the same over the four divide-by-four start states (dB) | 60 min | 67.1 to 73.4 | 68.0 to 76.1 | 65.3 to 67.8; 60.0 to 61.6 at 1.62 V, 85 C | extracted, `make states` on commit cb67da5 (doc/states.txt) |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.154 | 0.159 | 0.170 | extracted, CI d8a5e7c |
+| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.439 | extracted, CI d8a5e7c |
+| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.51 | extracted, CI d8a5e7c |
 | noise floor of the 1 g, 34 Hz spectrum (ug/rtHz) | | 7.5 | | | model, `make spectrum` on commit 3c29f26 |
-| power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 0.983 | extracted, CI daf2a70 (the row is at tt; ss_cold and ff_hot from the same channel bench) |
-| differential loop phase margin (deg) | 60 min | 89.4 | 89.3 | 89.6 | extracted, CI daf2a70 |
-| output CM loop phase margin (deg) | 60 min | 105.1 | 104.0 | 106.1 | extracted, CI daf2a70 |
-| input CM loop phase margin (deg) | 60 min | 94.1 | 94.3 | 94.5 | extracted, CI daf2a70 |
-| bias start-up after a 10 ms ramp (us) | 50 max | 0 | 0 | 0 | schematic (bias), CI daf2a70 |
-| bias reference current after start-up (uA) | 1 min | 9.99 | 7.56 | 13.18 | schematic (bias), CI daf2a70 |
-| 510 kHz tone folded to 10 kHz (dB) | 40 min, stretch | 17.6 | 14.6 | 16.9 | extracted, CI daf2a70 |
+| power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 1.021 | extracted, CI d8a5e7c (the row is at tt; ss_cold and ff_hot from the same channel bench) |
+| differential loop phase margin (deg) | 60 min | 89.4 | 89.3 | 89.6 | extracted, CI d8a5e7c |
+| output CM loop phase margin (deg) | 60 min | 103.2 | 102.4 | 104.0 | extracted, CI d8a5e7c |
+| input CM loop phase margin (deg) | 60 min | 94.1 | 94.3 | 94.5 | extracted, CI d8a5e7c |
+| bias start-up after a 10 ms ramp (us) | 50 max | 0 | 0 | 0 | schematic (bias), CI d8a5e7c |
+| bias reference current after start-up (uA) | 1 min | 9.99 | 7.56 | 13.18 | schematic (bias), CI d8a5e7c |
+| 510 kHz tone folded to 10 kHz (dB) | 40 min, stretch | 15.4 | 14.7 | 15.0 | extracted, CI d8a5e7c |
+
+The tables further down keep the runs they name, most of them CI daf2a70 or earlier, and were not
+all run again on the widened switches.
 
 The supply bench reads the 20 kHz line to about 1 dB. Its setting (trapezoidal integration at
 reltol 1e-4 with trtol 0.5) is taken because it puts the line within 1 dB of the mean of
