@@ -222,27 +222,31 @@ line comes from what carries the excitation's sign, and the budget splits it by 
 measured as the supply-line trace measures it: nodes read 10 ns before the samplers open, times the
 excitation's sign, the 20 kHz line over five periods.
 
-| path | budget at the output | measured so far | run |
-|---|---|---|---|
-| excitation-signed op - on, B = (A_H - A_L)/2 | 6 uV (B of 4e-4 or less) | traced to the charge that the reset release leaves on the inputs and the CMFB's switches leave on its two sets. In signed op - on: 18.5 uV at ff_hot before the rail, 26.2 uV on tt sample 9 with the rail (10.8 uV of it charge on Cf) | supply-line trace, schematic, commits 86af8cd and 990945e |
-| the demodulator's own injection | 4 uV | 11.6 uV in v1 - v2 against 1.1 uV in signed op - on at ff_hot with only the resets on a rail. The samplers have been on the rail since, and this share has not been read again | supply-line trace, schematic |
-| the hub ADC's fold of the 500 kHz ripple | 4 uV | not parted from the rest. The whole line moved from 9.0 to 19.8 uV over the four divide-by-four start states at ff_hot | supply bench, schematic, commit 86af8cd |
-| the reset's vdd-dependent residue | 3 uV | the line moves by 2.4 uV or less when the reset is a tenth shorter (45 % clock duty: 71.6 against 68.3 dB at ss_cold, 64.3 against 66.0 dB at ff_hot) | supply bench with --at duty=0.45, schematic, commit b788968 |
-| the input CM loop's residue on e | 3 uV | 1.9 uV in the inputs' signed common mode at ff_hot, 0.1 uV on tt sample 10 | supply-line trace, commits 86af8cd (schematic) and 155c9d0 (extracted) |
-| total | 20 uV (60 dB) | 8.8, 6.1 and 11.3 uV on the extracted core at tt, ss_cold and ff_hot, nominal sample | supply bench, trapezoidal at reltol 1e-5, third design review |
+| path | budget at the output | tt | ss_cold | ff_hot | ff, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| excitation-signed op - on, B = (A_H - A_L)/2 | 6 uV (B of 4e-4 or less) | 2.9 (B 2.1e-4) | 6.7 (4.8e-4) | 2.4 (1.7e-4) | 16.5 (1.2e-3) |
+| the demodulator's own injection | 4 uV | 0.12 | 0.09 | 0.62 | 0.11 |
+| the hub ADC's fold of the 500 kHz ripple | 4 uV | 7.7 | 0.4 | 10.7 | 11.8 |
+| the reset's vdd-dependent residue (45 % duty) | 3 uV | 0.3 | 0.4 | 1.5 | 0.4 |
+| the input CM loop's residue on e | 3 uV | 0.3 | 3.4 | 2.0 | 5.0 |
+| output line | 20 uV (60 dB) | 9.3 | 6.2 | 11.5 | 25.9 |
 
-Every share in this table was traced at gear and reltol 1e-4, the setting that read the worst tt
-sample 7.6 dB low, and none has been traced again at the converged setting. That trace, share by
-share on the worst samples at each corner, is the next piece of work. Not traced yet:
+These are the trace of `make trace`'s bench (bench/supply_trace.sp, scripts/trace.tcl) on the
+extracted core of commit 92fbcb9, at the converged setting, in uV at the output
+(doc/notes/supply-line-trace.md says how each share is read). The reset and input CM shares are
+parts of the first. With the larger hold of commit a46f1bf the fold falls to 5.7 uV at tt and 9.0 uV
+at ff, 1.62 V, 85 C, the other shares staying. The switch-gate rail then moved to 1.51 V, which
+took the low-supply row from 58.5 to 60.0 dB, and the trace has not been run again on that circuit.
 
-- On tt sample 9 with the rail, 19.0 uV of the output line is in quadrature with the tone and is
-  already in v1 - v2, so it is made in the demodulator or its load.
-- An ideal source in place of the rail takes sample 9 from 59.63 to 62.28 dB, and neither the
-  rail's ripple nor its mismatch accounts for it. How the rail answers the drivers' edges is the
-  next candidate and has not been shown.
-- The CMFB's two refresh sets serve the halves apart. Sample 16 read 22.6 uV with their mismatch and
-  18.6 uV without.
-- The ADC fold's own share, and how it depends on the start state at the converged setting.
+Where this leaves the design:
+
+- The ADC's fold is the largest share at tt and ff_hot. It comes from what op - on carries alike in
+  both halves, 0.05 to 0.07 of the tone, which the demodulator turns into the 500 kHz ripple. A
+  demodulator that joins the H and L samples before the hold would cancel it at the source.
+- At ff, 1.62 V, 85 C the signed op - on misses by almost three times, and a third of it is the
+  input CM loop's residue on the cap-low baseline, which a 40 dB input CM loop would cut.
+- The CMFB's two refresh sets still serve the halves apart. Swapping them once per period, as
+  planned, cost 8 to 23 dB (doc/notes/cmfb-period-swap.md).
 
 ### Supply feedthrough at 510 kHz
 
@@ -304,20 +308,17 @@ sensitivity follows the MIM corner of Cf, as in the gain error table.
 
 These are open, and signoff/pending lists each with the runs that measured it:
 
-- The supply row at ff, 1.62 V, 85 C with low passives reads 57.9 dB against 60 dB (CI daf2a70),
-  because the switch-gate rail is in dropout at 1.62 V and passes the tone there. A rail
-  regulated to about 1.5 V is the planned repair.
-- At ff, 1.62 V, 85 C with low passives the OTA's PMOS cascode leaves saturation at the top of the
-  swing, and the nonlinearity reads 0.752 % against 0.5 % (CI daf2a70). The only stack that fixed
-  it gave up supply rejection (about 45 dB at ss_cold) and was not taken.
-- The headroom bench misses at three crossings (PMOS saturation voltages over 100 mV, loop gain at
-  full scale of 13.7 to 36.9 dB against 40 dB, schematic, commit 990945e).
-- The input CM loop has 22.4 to 23.1 dB of gain against the 40 dB planned, which sets the corner
-  offsets and the input CM residue of the supply line.
-- The supply budget's shares are traced only at the old, unconverged setting, and three paths
-  (demodulator injection, the CMFB's two sets, the ADC fold) have no repair in the circuit yet.
+- The supply row at ff, 1.62 V, 85 C with low passives reads 60.0 dB (CI d8a5e7c), which the bench
+  reads to about 1 dB, so it is met without margin. Three shares of the supply line are over their
+  budgets (see Supply feedthrough at 20 kHz).
+- The nonlinearity at ff, 1.62 V, 85 C with low passives reads 0.439 % against 0.5 % (CI d8a5e7c),
+  but the output stack has no margin at the crossings (headroom bench on commit 990945e: the PMOS
+  cascode inside triode at that crossing, loop gain at full scale 13.7 to 36.9 dB against 40 dB at
+  three crossings). Three attempts at a stack that fits are recorded in
+  doc/notes/headroom-ff-low-supply.md.
+- The input CM loop has 22.3 to 23.0 dB of gain against the 40 dB planned, 18.5 dB at the low end
+  of its swing at ff_hot (CI d8a5e7c), which sets the corner offsets and the input CM residue.
 - The supply row on the worst mismatch sample has been shown at tt only. `make mismatch` last ran
   on the schematic at the old setting (ff_hot: 3 of 30 under 60 dB, offset 6.06 mV as mean and
   3 sigma against the stretch row's 5 mV), and tt and ff at 1.62 V have never run with samples.
-- CI takes longer than its 30-minute aim with the converged supply bench on the extracted core
-  (46.6 min on 8 cores and 343.8 CPU minutes, CI daf2a70).
+- CI takes longer than its 30-minute aim (54.6 min on 8 cores and 401.1 CPU minutes, CI d8a5e7c).
