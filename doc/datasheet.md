@@ -255,7 +255,8 @@ The fold bench puts 20 mV at 510 kHz on vdd and reads the 10 kHz product: 18.7, 
 rejection (schematic, CI 76ab06f, gear at reltol 1e-4, not converged), that is 2.3 to 3.4 mV at the
 output, against the stretch row's 40 dB. Its split follows the same paths as the 20 kHz line, but
 none of it has been traced. On the extracted core at the
-converged setting it reads 17.6, 14.6 and 16.9 dB (CI daf2a70), 2.6 to 3.7 mV at the output.
+converged setting it reads 17.6, 14.6 and 16.9 dB (CI daf2a70), and 15.4, 14.7 and 15.0 dB with the
+larger hold and the 1.51 V rail (CI d8a5e7c), 3.4 to 3.7 mV at the output.
 
 ## Using it
 
@@ -296,7 +297,7 @@ falls (demod_block bench, commit a46f1bf, doc/notes/filter-ripple.md).
   full gain, and vrefh also holds the switch-gate rail.
 - Do not load outp or outn with a resistance or with a buffer's input bias current.
 - Do not let the hub's logic put tones near 500 kHz on vdd, because the 510 kHz fold is rejected
-  by only 15 to 19 dB.
+  by only about 15 dB.
 - Do not go beyond +-360 fF, because at the low cap corner full scale already swings each output
   +-0.41 V about vcm.
 - Do not stop the clock while the output is in use, because every node is refreshed by it.
