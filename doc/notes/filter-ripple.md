@@ -24,3 +24,5 @@ A larger hold cuts more ripple but needs a smaller filter capacitor to keep the 
 The step tail is the time constant of the output's 10 us averages 20 to 50 us after the bench's step. The lpf_ac bench now carries the hold capacitors, so its -3 dB is the channel's; before, it left them out and read 20.0 kHz where the channel had 17.6 kHz.
 
 With the change, the lpf_ac bench reads 20.3 to 20.8 kHz at tt, ss_cold, ff_hot and the four crossings of bench/crossings.toml, the demod_block bench reads 16.0 and 17.6 mV of hold ripple at ss_cold and ff_hot, the channel bench at tt on the extracted core reads 195.40 mV against 195.46 mV in the last CI run, and the drift bench at tt reads -0.29 to +0.16 % (signoff sim on commit a46f1bf, extracted core). The channel bench's window (40 to 60 us after the step) still sits about 1 % under the settled value, as before; that is the bench's reading and not a gain error of the circuit. The noise bench's filter term follows the new resistor (490 kohm).
+
+The stretch row for the 510 kHz fold read 15.4, 14.7 and 15.0 dB at tt, ss_cold and ff_hot in the CI run of commit d8a5e7c, against 17.6, 14.6 and 16.9 dB in the CI run of commit daf2a70. That run also carries the 1.51 V switch-gate rail and the widened switches, so the two changes were not separated on that row.
