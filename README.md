@@ -111,9 +111,11 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench took 54.6 min on this
-machine's 8 cores and 401.1 CPU minutes of user and system time (400.0 and 1.1)
-(`time bash .ci/run` on commit d8a5e7c, in a fresh clone with an empty HOME, nothing else running).
+The whole `.ci/run` on the extracted core with the converged supply bench took 50.9 min on this
+machine's 8 cores and 372.8 CPU minutes of user and system time (371.8 and 1.0)
+(`time bash .ci/run` on commit 65df714, in a fresh clone with an empty HOME, nothing else running;
+both configurations SIGNOFF PASS). The run of commit d8a5e7c, the same circuit, took 54.6 min and
+401.1 CPU minutes.
 That is over the 30 minutes aimed at, which is recorded rather than bought with an unconverged line
 or fewer mismatch samples. The supply bench's 34 runs take most of it. The run of commit daf2a70,
 before the switches were widened for the 1.51 V rail and before the larger hold, took 46.6 min and

@@ -322,4 +322,4 @@ These are open, and signoff/pending lists each with the runs that measured it:
 - The supply row on the worst mismatch sample has been shown at tt only. `make mismatch` last ran
   on the schematic at the old setting (ff_hot: 3 of 30 under 60 dB, offset 6.06 mV as mean and
   3 sigma against the stretch row's 5 mV), and tt and ff at 1.62 V have never run with samples.
-- CI takes longer than its 30-minute aim (54.6 min on 8 cores and 401.1 CPU minutes, CI d8a5e7c).
+- CI takes longer than its 30-minute aim (50.9 min on 8 cores and 372.8 CPU minutes, CI run of commit 65df714).
