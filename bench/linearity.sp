@@ -1,6 +1,7 @@
 Mekchop channel: nine-level dC staircase over +-360 fF
 .param start_out=-0.9 tone=0 ftone=20k tdelay=0
 .include rig.spice
+xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
 * 0.14 % of sensitivity of a gear run at reltol=1e-4 at tt, ss_cold and ff_hot. Looser settings
 * (trtol=10) moved it by 2.5 %. A 25 ns maximum step keeps that agreement and runs 15 % faster; at

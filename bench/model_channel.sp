@@ -1,6 +1,7 @@
 Mekchop channel for the model bench: sensitivity and the charge amplifier's nodes in every half
 .param start_out=0 tone=0 ftone=20k tdelay=0
 .include rig.spice
+xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 * The OTA gain is read from a step of about 100 uV across its inputs, which default tolerances
 * do not resolve, so this run takes reltol=1e-4 where the channel bench keeps the default.
 .option method=trap reltol=1e-4

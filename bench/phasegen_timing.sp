@@ -25,7 +25,7 @@ cbond pad 0 0.5p
 csense pad inputs 10p
 
 * cancellation pair's drive, as in the chargeamp cell
-xcn cdrv exc vrefl 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcn cdrv exc vrefl 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xcp cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 ccan cdrv inputs 10p
 

@@ -1,5 +1,6 @@
 * channel under test with its bench sources, sensor and hub ADC
-* The including deck sets tone, ftone, tdelay and start_out, and drives accel (dC in pF).
+* The including deck sets tone, ftone, tdelay and start_out, drives accel (dC in pF) and places its
+* sources: fixture, or hub_fixture for the hub's clock buffer (fixture.spice).
 * The clock's duty and the sensor's rest capacitance can be set with --at (duty=0.45, rest=5.5e-12).
 .param duty=0.5 rest=5p
 .include ../netlist/mekchop.spice
@@ -7,7 +8,6 @@
 .include sensor.spice
 .include hub_adc.spice
 
-xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 xdut vdd 0 clk vrefh vrefl vcm mass elp eln outp outn mekchop
 xsens mass elp eln accel sensor rest={rest}
 xadc outp outn track trackb 0 vdd hub_adc

@@ -1,6 +1,7 @@
 Mekchop channel at +360 fF: reset residue and output settling in each half
 .param start_out=0 tone=0 ftone=20k tdelay=0
 .include rig.spice
+xfix vdd clk vrefh vrefl vcm track trackb fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 * Trapezoidal integration at default tolerances ran 1.6 times faster than gear and stayed within
 * 0.06 % of sensitivity of a gear run at reltol=1e-4. Looser settings (trtol=10) moved it by 2.5 %.
 .option method=trap

@@ -5,6 +5,7 @@ Mekchop channel at dC = 0 and two supplies 100 mV apart: the static supply scree
 * trace on the supply bench is the measurement.
 .param start_out=0 tone=0 ftone=20k tdelay=0
 .include rig.spice
+xfix vdd clk vrefh vrefl vcm track trackb hub_fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 .option method=trap reltol=1e-4 trtol=0.5
 
 .include divider_start.spice

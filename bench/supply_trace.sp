@@ -6,6 +6,7 @@ Mekchop supply deck with the nodes that the supply-line trace reads
 * copy 0 less copy 1 is the hub ADC's fold.
 .param start_out=0 tone=20m ftone=20k tdelay=0
 .include rig.spice
+xfix vdd clk vrefh vrefl vcm track trackb hub_fixture tone={tone} ftone={ftone} tdelay={tdelay} duty={duty}
 .option method=trap reltol=1e-4 trtol=0.5
 
 .include divider_start.spice

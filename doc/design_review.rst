@@ -324,8 +324,9 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - Kept as the locked row supply_rejection_fast_low_supply (ff_hot's process and passives at
        1.62 V and 85 C, 60 dB). The rail and supply-path repairs of findings 18 and 19 are to
        close it.
-     - Met: 60.02 to 61.57 dB over the four divide-by-four states on the extracted core (make
-       states, commit cb67da5), inside the bench's 1 dB reading accuracy of the limit.
+     - Met with clk from the hub's clock buffer: 61.74 to 62.41 dB over the four start states
+       (extracted, doc/notes/drive-resistance-supply-line.md); 60.37 to 62.75 dB with the bench's
+       pulse, inside the bench's 1 dB at (0, 1).
 
 Smaller points taken into the plan: with feedback from op alone the loop gain is beta·A_dm/2, so
 40 dB at full scale needs about 70 dB of differential OTA gain, not 63. The model carries the
@@ -387,9 +388,9 @@ cb67da5 (doc/states.txt), the supply bench from each of the four divide-by-four 
      - The four divide-by-four states once a corner at the converged setting, the worst kept in
        CI.
      - yes
-     - States: 67.1 to 73.4 dB at tt, 68.0 to 76.1 dB at ss_cold, 65.3 to 67.8 dB at ff_hot and
-       60.0 to 61.6 dB at ff, 1.62 V, 85 C. The supply and fold benches start in q1 = 1, q2 = 0,
-       the worst for that row (bench/divider_start.spice).
+     - CI's supply bench runs all four states at the low supply (ss_cold and ff, 1.62 V, 85 C) and
+       q1 = 1, q2 = 0 elsewhere. ``make states`` runs them at every corner; its record
+       (doc/states.txt, commit cb67da5) predates the drive change and the hub's clock.
    * - 19
      - A switch-gate rail that regulates over the whole supply range, the tone's trough at
        1.62 V included.
@@ -419,10 +420,15 @@ cb67da5 (doc/states.txt), the supply bench from each of the four divide-by-four 
        22.4 to 23.1 dB at vcm (extracted). The cascoded amplifier that reads 46 to 50 dB goes
        with the stack of the third attempt. Listed.
    * - 21
-     - supply_rejection_fast_low_supply met in CI.
+     - supply_rejection_fast_low_supply met in CI, every start state judged.
      - yes
-     - 60.02 to 61.57 dB over the four states (extracted), against 57.95 dB before the rail.
-       The margin is inside the bench's 1 dB reading accuracy.
+     - The supply bench drives clk through the hub's clock buffer and runs the four states at the
+       low supply; see the row below and the README's table for its figures.
+   * - 21
+     - NMOS drives 80 um, so that their vdd-dependent resistance stays under the references'.
+     - yes
+     - Signed op - on 13.2 to 1.8 uV, row 58.58 to 62.41 dB from (1, 0), drive skew 0.3 to
+       1.2 ns (extracted, doc/notes/drive-resistance-supply-line.md).
    * - 19, 21
      - ``make mismatch`` on the extracted core at ss_cold, ff_hot, and tt and ff at 1.62 V; then
        ``make crossings`` again.

@@ -17,7 +17,7 @@ array set size {
     reset_p    {112 0.4  10}
     cf_reset_n {85  0.15 10}
     cf_reset_p {75  0.45 12}
-    drive_n    {20  0.15 4}
+    drive_n    {80  0.15 16}
     drive_p    {60  0.35 12}
     small_n    {24  0.15 2}
     small_p    {8   0.35 1}

@@ -45,7 +45,7 @@ xcc2j eln cdrv sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * The drive is the proof-mass driver's twin, gated by exc one inverter after the mass's gate.
 * excb drives nothing here, since the same gate swing cannot turn on a device on the other side.
-xn1 cdrv exc vrefl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt because its source sits at vrefl, 100 ohm at ss, 1.62 V, -40 C
+xn1 cdrv exc vrefl vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt because its source sits at vrefl, wide as the mass driver's
 xp1 cdrv exc vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 ohm, matches the mass driver
 
 * reset: Cf shorted, in+ to vcm

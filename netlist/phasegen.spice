@@ -124,13 +124,16 @@ xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 xrip rst rstb vrst vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * excitation and proof-mass driver
-xebn excb excl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 fF of driver gate
+xebn excb excl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 350 fF of driver gate
 xebp excb excl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xean exc excb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cancellation drive's 250 fF of gate
+xean exc excb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the cancellation drive's 350 fF of gate
 xeap exc excb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * With sources on vrefl and vrefh, a gate near mid-supply turns neither side on, so the driver
 * breaks before it makes.
-xdrn mass excb vrefl vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt because its source sits at vrefl, 100 ohm at ss, 1.62 V, -40 C
+* The NMOS drives are wide, so that their resistance stays well under the references' own. Their
+* gates swing to vdd against a source at vrefl, and at 20 um their resistance followed vdd enough
+* to put a line with the excitation's sign into op - on at ff, 1.62 V, 85 C.
+xdrn mass excb vrefl vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt because its source sits at vrefl, 28 ohm at ss, 1.62 V, -40 C
 xdrp mass excb vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 120 ohm at ss, 1.62 V, -40 C into 11.5 pF
 
 * sampling phases of half H
