@@ -37,38 +37,38 @@ them low. The columns say how the charge amplifier was simulated. Every other bl
 netlist with estimated wire loads in every column, and signoff's own lines call every row
 "on the schematic" for that reason.
 
-- Extracted: the CI run of `make test` on commit d8a5e7c (.ci/run in a fresh clone with an empty
+- Extracted: the CI run of `make test` on commit 4cd6295 (.ci/run in a fresh clone with an empty
   HOME), with the charge amplifier extracted from its layout by Magic (capacitance only, fingers
   merged by multiplier) under every row, and the supply and fold benches at their converged
-  setting, starting in the divide-by-four state that is worst for the low-supply row. The start-up
-  bench runs the bias alone, which is not drawn. That run failed only on a pending row under which
-  nothing failed any more (nonlinearity_fast_low_supply, met); commit 65df714 removes the row and
-  changes nothing else.
+  setting. The supply bench drives clk through the hub's clock buffer (two clkinv_4 of the kit's hd
+  library on the toned vdd, vdd straight from its source) and, at the low supply, runs from each of
+  the four divide-by-four start states, every one judged; elsewhere it starts in q1 = 1, q2 = 0.
+  The start-up bench runs the bias alone, which is not drawn.
 - Schematic: the CI run on commit 76ab06f, with the rows on the charge amplifier's netlist and the
   supply and fold benches at gear, reltol 1e-4, which is not converged (marked a).
-- Model: the real-number SystemVerilog model (model/), in the CI run of commit d8a5e7c for its
+- Model: the real-number SystemVerilog model (model/), in the CI run of commit 4cd6295 for its
   agreement row, and in `make spectrum` and `make sweep` on commit 3c29f26 for its records (before
   the filter and hold of commit a46f1bf, whose values the parameter files now carry).
 
 | row | limit | extracted | schematic | model |
 |---|---|---|---|---|
 | sensitivity per +100 fF | 170 to 230 mV | 193.8 / 172.1 / 218.5 | 198.0 / 175.3 / 224.3 | 194.3 / 173.2 / 219.2 |
-| model sensitivity against the transistors | 2 % max | | | +0.22 / +0.68 / +0.07 |
-| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.24 to 0.34 / -0.43 to 0.28 / 0.33 to 0.73 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
-| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.64 to 3.14 | -2.00 to 2.17 | |
-| 20 mV, 20 kHz supply tone rejection | 60 dB min | 68.2 / 76.1 / 67.8 | 67.2 / 68.6 / 65.3 (a) | |
-| the same, worst of 30 mismatch samples at tt | 60 dB min | 62.9 (sample 19), all 30 met | 59.6, unmet (a) | |
-| the same at ff, 1.62 V, 85 C | 60 dB min | 60.0 (within the bench's 1 dB) | | |
-| nonlinearity over +-360 fF | 0.5 % max | 0.154 / 0.159 / 0.170 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
-| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.439 | 0.821, unmet | |
+| model sensitivity against the transistors | 2 % max | | | +0.21 / +0.68 / +0.18 |
+| sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.23 to 0.16 / -0.43 to 0.29 / -0.15 to 0.35 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
+| offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.74 to 3.12 | -2.00 to 2.17 | |
+| 20 mV, 20 kHz supply tone rejection | 60 dB min | 65.0 / 67.4 to 70.9 (four states) / 64.1 | 67.2 / 68.6 / 65.3 (a) | |
+| the same, worst of 30 mismatch samples at tt | 60 dB min | 60.8 (sample 19), all 30 met | 59.6, unmet (a) | |
+| the same at ff, 1.62 V, 85 C | 60 dB min | 61.5 to 62.4 (four states) | | |
+| nonlinearity over +-360 fF | 0.5 % max | 0.152 / 0.159 / 0.170 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
+| the same at ff, 1.62 V, 85 C | 0.5 % max | 0.430 | 0.821, unmet | |
 | input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.99 / 1.51 | 1.26 / 0.98 / 1.54 | 7.5 ug/rtHz floor at tt |
 | power from supply and references, at tt | 1.6 mW max | 0.686 | 0.687 | |
 | differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.4 / 89.3 / 89.6 | 89.6 / 89.5 / 89.8 | |
-| output CM loop phase margin | 60 deg min | 103.2 / 102.4 / 104.0 | 105.8 / 104.8 / 106.9 | |
-| input CM loop phase margin | 60 deg min | 94.1 / 94.3 / 94.5 | 94.1 / 93.9 / 94.5 | |
+| output CM loop phase margin | 60 deg min | 103.2 / 102.3 / 104.0 | 105.8 / 104.8 / 106.9 | |
+| input CM loop phase margin | 60 deg min | 93.9 / 93.8 / 94.3 | 94.1 / 93.9 / 94.5 | |
 | bias start-up time after a 10 ms ramp | 50 us max | 0 / 0 / 0 | 0 / 0 / 0 | |
 | bias reference current at the end of start-up | 1 uA min | 9.99 / 7.56 / 13.18 | 9.99 / 7.56 / 13.18 | |
-| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 15.4 / 14.7 / 15.0, unmet | 18.7 / 15.3 / 18.2, unmet (a) | |
+| 510 kHz supply tone folded to 10 kHz (stretch, gates nothing) | 40 dB min | 15.4 / 14.7 / 14.9, unmet | 18.7 / 15.3 / 18.2, unmet (a) | |
 
 The supply bench reads the 20 kHz line to about 1 dB: its setting (trapezoidal integration at
 reltol 1e-4 with trtol 0.5) lies within 1 dB of the mean of trapezoidal integration at 1e-6 and
@@ -111,16 +111,23 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench took 50.9 min on this
-machine's 8 cores and 372.8 CPU minutes of user and system time (371.8 and 1.0)
-(`time bash .ci/run` on commit 65df714, in a fresh clone with an empty HOME, nothing else running;
-both configurations SIGNOFF PASS). The run of commit d8a5e7c, the same circuit, took 54.6 min and
-401.1 CPU minutes.
-That is over the 30 minutes aimed at, which is recorded rather than bought with an unconverged line
-or fewer mismatch samples. The supply bench's 34 runs take most of it. The run of commit daf2a70,
-before the switches were widened for the 1.51 V rail and before the larger hold, took 46.6 min and
-343.8 CPU minutes on the same machine, and the one of commit 76ab06f (schematic rows, gear at reltol
-1e-4) 28.9 min and 208.3 CPU minutes.
+The whole `.ci/run` on the extracted core with the converged supply bench took 89.1 min on this
+machine's 8 cores and 484.5 CPU minutes of user and system time (483.2 and 1.3) (`time bash
+.ci/run` on commit 4cd6295, in a fresh clone with an empty HOME; both configurations SIGNOFF PASS).
+One other ngspice run of this project, the reltol 1e-6 check below, shared the machine for the
+first half hour. The supply bench now runs the four divide-by-four states one after the other at
+ss_cold and at ff, 1.62 V, 85 C, and signoff starts those two decks after the 30 mismatch samples,
+so the last 35 minutes run on two cores and set the end. The run of commit 65df714, with one start
+state everywhere and the bench's pulse clock, took 50.9 min and 372.8 CPU minutes on the same
+machine, and the one of commit 76ab06f (schematic rows, gear at reltol 1e-4) 28.9 min and 208.3 CPU
+minutes. That is over the 30 minutes aimed at, and since such machines differ by two times or more,
+this run leaves little of the 120-minute limit; it is recorded rather than bought with an
+unconverged line, fewer samples or fewer start states.
+
+The low-supply line from q1 = 1, q2 = 0 reads 62.41 dB at the bench's setting and 62.46 dB at
+trapezoidal reltol 1e-6 on the same flattened deck (commit 4cd6295's netlists), and the same
+circuit read in different runs of the bench moves by up to 0.7 dB with the time steps alone
+(doc/notes/drive-resistance-supply-line.md).
 
 ## Layout
 
@@ -144,19 +151,25 @@ The picture is generated by `make layout-plot` (scripts/plot_layout.py).
 
 Each is listed with its runs in `signoff/pending`.
 
-- The supply line's shares: the hub ADC's fold of the 500 kHz ripple, the excitation-signed
-  op - on at ff, 1.62 V, 85 C and the input CM residue at the cap corners are over their budgets,
-  although the supply rows are met (the low-supply row by 0.02 dB, inside the bench's 1 dB).
+- The supply row at ff, 1.62 V, 85 C is met in all four divide-by-four start states with clk from
+  the hub's clock buffer, and with the bench's own pulse clock too, but at q1 = 0, q2 = 1 with the
+  pulse only by 0.37 dB, inside the bench's 1 dB (doc/notes/drive-resistance-supply-line.md).
+- Two shares of the supply line are over their budgets at that point: the hub ADC's fold of the
+  500 kHz ripple, about half of it from the reset PMOS gates' swing to vdd, and the input CM
+  residue.
+- At tt and ff_hot CI runs the supply bench from one start state, and `make states` has not run on
+  this circuit.
 - The CMFB's refresh sets swap every half, because the swap once per period that the plan asks for
   cost 8 to 23 dB (doc/notes/cmfb-period-swap.md).
 - The input CM loop has 22.3 to 23.0 dB of gain at vcm and 18.5 to 23.5 dB at the ends of its swing,
   against 40 dB, which sets the corner offsets.
-- The output stack meets the low-supply nonlinearity row (0.439 %) but not the plan's headroom
+- The output stack meets the low-supply nonlinearity row but not the plan's headroom
   margins at the crossings; three attempts at a new stack are recorded in
   doc/notes/headroom-ff-low-supply.md.
-- The supply row on the worst mismatch sample is shown at tt only; `make mismatch` has not run on
-  this circuit.
-- CI is over its 30-minute aim.
+- The supply row on the worst mismatch sample runs in CI at tt. At ff, 1.62 V, 85 C seven samples
+  have run (62.25 to 63.37 dB); `make mismatch` has not run on this circuit.
+- CI takes 89 min against its 30-minute aim, which leaves little of the 120-minute limit on a
+  slower machine; the supply bench's four start states, run one after the other, set its end.
 
 ## Layout of the repository
 

@@ -31,7 +31,7 @@ micro-capacitive acceleration sensors", IET Science, Measurement and Technology,
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | the analog supply, decoupled at the hub (see Using it for tones near 500 kHz) |
 | vss | supply | 0 V | the one substrate ground |
-| clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | the hub's clock, whose edges time every phase |
+| clk | input | 0 to vdd, 2 MHz, duty 45 to 55 % | the hub's clock, whose edges time every phase; the supply figures are with clk from two sky130_fd_sc_hd__clkinv_4 on the same vdd |
 | vrefh | input | 1.15 V | a reference of 100 ohm or less, which sets the excitation's high level and holds the switch-gate rail |
 | vrefl | input | 0.65 V | a reference of 100 ohm or less (Vp = vrefh - vrefl sets the gain) |
 | vcm | input | 0.9 V | a reference of 100 ohm or less, the common mode of the inputs and outputs |
@@ -62,10 +62,14 @@ not drawn. "Schematic" means every block from its netlist, and "model" the real-
 
 Runs named below:
 
-- CI d8a5e7c is the CI run of `make test` on commit d8a5e7c (.ci/run in a fresh clone with an
-  empty HOME), with every row on the extracted core, the supply bench at its converged setting and
-  in the divide-by-four state that is worst for the low-supply row. It failed only on a pending row
-  that nothing failed under any more; commit 65df714 removes that row and changes nothing else.
+- CI 4cd6295 is the CI run of `make test` on commit 4cd6295 (.ci/run in a fresh clone with an
+  empty HOME), with every row on the extracted core and the supply bench at its converged setting,
+  clk driven through the hub's clock buffer (two sky130_fd_sc_hd__clkinv_4 on the toned vdd) and
+  vdd straight from its source. At the low supply the supply bench runs from each of the four
+  divide-by-four start states and every line is judged; at 1.8 and 1.98 V it starts in q1 = 1,
+  q2 = 0.
+- CI d8a5e7c is the CI run on commit d8a5e7c, before the 80 um NMOS drives, with the bench's own
+  2 ns pulse clock and the supply bench in q1 = 1, q2 = 0 only.
 - CI daf2a70 is the CI run on commit daf2a70, before the switch-gate rail moved to 1.51 V with the
   switches widened for it and before the larger hold.
 - Sim c7de2d3 is `signoff sim signoff/mekchop.toml BENCH --corner C`, one run at a time, on
@@ -76,28 +80,28 @@ Runs named below:
 
 | figure | limit | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|---|
-| sensitivity per +100 fF (mV) | 170 to 230 | 193.85 | 172.05 | 218.52 | extracted, CI d8a5e7c |
+| sensitivity per +100 fF (mV) | 170 to 230 | 193.82 | 172.08 | 218.46 | extracted, CI 4cd6295 |
 | | | 198.0 | 175.3 | 224.3 | schematic, CI 76ab06f |
-| | | 194.28 | 173.24 | 219.24 | model, with its parameters from the extracted channel, CI d8a5e7c |
-| model against transistors (%) | 2 max | +0.22 | +0.68 | +0.07 | model and extracted, CI d8a5e7c |
-| sensitivity change over supply and temperature (%) | +-2 | -0.24 to 0.34 | -0.43 to 0.28 | 0.33 to 0.73 | extracted, CI d8a5e7c |
-| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.64 to 3.14 | | | extracted, CI d8a5e7c |
-| offset, nominal sample (mV) | | 0.78 | -2.23 | 4.23 | extracted, CI d8a5e7c |
-| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 68.2 | 76.1 | 67.8 | extracted, CI d8a5e7c |
-| the same, worst of 30 mismatch samples (dB) | 60 min | 62.9 (sample 19), all 30 met | | | extracted, CI d8a5e7c |
-| the same at ff, 1.62 V, 85 C (dB) | 60 min | | | 60.0 | extracted, CI d8a5e7c |
-| the same over the four divide-by-four start states (dB) | 60 min | 67.1 to 73.4 | 68.0 to 76.1 | 65.3 to 67.8; 60.0 to 61.6 at 1.62 V, 85 C | extracted, `make states` on commit cb67da5 (doc/states.txt) |
-| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.154 | 0.159 | 0.170 | extracted, CI d8a5e7c |
-| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.439 | extracted, CI d8a5e7c |
-| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.51 | extracted, CI d8a5e7c |
+| | | 194.27 | 173.24 | 219.24 | model, with its parameters from the extracted channel, CI 4cd6295 |
+| model against transistors (%) | 2 max | +0.21 | +0.68 | +0.18 | model and extracted, CI 4cd6295 |
+| sensitivity change over supply and temperature (%) | +-2 | -0.23 to 0.16 | -0.43 to 0.29 | -0.15 to 0.35 | extracted, CI 4cd6295 |
+| offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.74 to 3.12 | | | extracted, CI 4cd6295 |
+| offset, nominal sample (mV) | | 0.74 | -2.15 | 4.07 | extracted, CI 4cd6295 |
+| 20 mV, 20 kHz supply tone rejection (dB) | 60 min | 64.96 | 67.35 to 70.95 over the four start states | 64.10 | extracted, CI 4cd6295 |
+| the same, worst of 30 mismatch samples (dB) | 60 min | 60.81 (sample 19), all 30 met | | | extracted, CI 4cd6295 |
+| the same at ff, 1.62 V, 85 C (dB) | 60 min | | | 61.49 to 62.44 over the four start states | extracted, CI 4cd6295 |
+| the same on mismatch samples 1 to 7 at ff, 1.62 V, 85 C (dB) | 60 min | | | 62.25 to 63.37, from q1 = 1, q2 = 0 | extracted, `signoff sim ... supply --corner ff_hot --samples 7 --at vdd=1.62 --at temp=85` on commit 4cd6295 |
+| nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.152 | 0.159 | 0.170 | extracted, CI 4cd6295 |
+| the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.430 | extracted, CI 4cd6295 |
+| input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.51 | extracted, CI 4cd6295 |
 | noise floor of the 1 g, 34 Hz spectrum (ug/rtHz) | | 7.5 | | | model, `make spectrum` on commit 3c29f26 |
-| power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 1.021 | extracted, CI d8a5e7c (the row is at tt; ss_cold and ff_hot from the same channel bench) |
-| differential loop phase margin (deg) | 60 min | 89.4 | 89.3 | 89.6 | extracted, CI d8a5e7c |
-| output CM loop phase margin (deg) | 60 min | 103.2 | 102.4 | 104.0 | extracted, CI d8a5e7c |
-| input CM loop phase margin (deg) | 60 min | 94.1 | 94.3 | 94.5 | extracted, CI d8a5e7c |
-| bias start-up after a 10 ms ramp (us) | 50 max | 0 | 0 | 0 | schematic (bias), CI d8a5e7c |
-| bias reference current after start-up (uA) | 1 min | 9.99 | 7.56 | 13.18 | schematic (bias), CI d8a5e7c |
-| 510 kHz tone folded to 10 kHz (dB) | 40 min, stretch | 15.4 | 14.7 | 15.0 | extracted, CI d8a5e7c |
+| power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 1.022 | extracted, CI 4cd6295 (the row is at tt; ss_cold and ff_hot from the same channel bench) |
+| differential loop phase margin (deg) | 60 min | 89.4 | 89.3 | 89.6 | extracted, CI 4cd6295 |
+| output CM loop phase margin (deg) | 60 min | 103.2 | 102.3 | 104.0 | extracted, CI 4cd6295 |
+| input CM loop phase margin (deg) | 60 min | 93.9 | 93.8 | 94.3 | extracted, CI 4cd6295 |
+| bias start-up after a 10 ms ramp (us) | 50 max | 0 | 0 | 0 | schematic (bias), CI 4cd6295 |
+| bias reference current after start-up (uA) | 1 min | 9.99 | 7.56 | 13.18 | schematic (bias), CI 4cd6295 |
+| 510 kHz tone folded to 10 kHz (dB) | 40 min, stretch | 15.4 | 14.7 | 14.9 | extracted, CI 4cd6295 |
 
 The tables further down keep the runs they name, most of them CI daf2a70 or earlier, and were not
 all run again on the widened switches.
@@ -232,19 +236,25 @@ excitation's sign, the 20 kHz line over five periods.
 | output line | 20 uV (60 dB) | 9.3 | 6.2 | 11.5 | 25.9 |
 
 These are the trace of `make trace`'s bench (bench/supply_trace.sp, scripts/trace.tcl) on the
-extracted core of commit 92fbcb9, at the converged setting, in uV at the output
-(doc/notes/supply-line-trace.md says how each share is read). The reset and input CM shares are
-parts of the first. With the larger hold of commit a46f1bf the fold falls to 5.7 uV at tt and 9.0 uV
-at ff, 1.62 V, 85 C, the other shares staying. The switch-gate rail then moved to 1.51 V, which
-took the low-supply row from 58.5 to 60.0 dB, and the trace has not been run again on that circuit.
+extracted core of commit 92fbcb9, at the converged setting, with the bench's pulse clock, in uV at
+the output (doc/notes/supply-line-trace.md says how each share is read). The reset and input CM
+shares are parts of the first. Only ff, 1.62 V, 85 C has been traced on this circuit (the 2.2 pF
+hold, the 1.51 V rail and the 80 um drives of commit 4cd6295), with clk from the hub's clock buffer
+and from q1 = 1, q2 = 0: signed op - on 1.8 uV, demodulator injection 0.7 uV, ADC fold 14.3 uV,
+input CM residue 5.2 uV, output line 14.4 uV (copies of the flattened trace deck,
+doc/notes/drive-resistance-supply-line.md).
 
 Where this leaves the design:
 
-- The ADC's fold is the largest share at tt and ff_hot. It comes from what op - on carries alike in
-  both halves, 0.05 to 0.07 of the tone, which the demodulator turns into the 500 kHz ripple. A
-  demodulator that joins the H and L samples before the hold would cancel it at the source.
-- At ff, 1.62 V, 85 C the signed op - on misses by almost three times, and a third of it is the
-  input CM loop's residue on the cap-low baseline, which a 40 dB input CM loop would cut.
+- The ADC's fold is now the largest share. It comes from the 2.2 mV of op - on that follows vdd
+  alike in both halves at ff, 1.62 V, 85 C, which the demodulator turns into the 500 kHz ripple.
+  About half of that is the reset PMOS gates' swing to vdd coupling through the Cf reset's overlap
+  into in-. A demodulator that joins the H and L samples before the hold does not help, because it
+  aliases the 480 kHz sideband straight to 20 kHz (tried, 46.9 dB).
+- The signed op - on is inside its budget since the NMOS drives grew from 20 to 80 um. At 20 um
+  their resistance followed vdd and was as large as the references' 100 ohm.
+- The input CM loop's residue on the cap-low baseline is over its budget, which a 40 dB input CM
+  loop would cut.
 - The CMFB's two refresh sets still serve the halves apart. Swapping them once per period, as
   planned, cost 8 to 23 dB (doc/notes/cmfb-period-swap.md).
 
@@ -256,7 +266,8 @@ rejection (schematic, CI 76ab06f, gear at reltol 1e-4, not converged), that is 2
 output, against the stretch row's 40 dB. Its split follows the same paths as the 20 kHz line, but
 none of it has been traced. On the extracted core at the
 converged setting it reads 17.6, 14.6 and 16.9 dB (CI daf2a70), and 15.4, 14.7 and 15.0 dB with the
-larger hold and the 1.51 V rail (CI d8a5e7c), 3.4 to 3.7 mV at the output.
+larger hold and the 1.51 V rail (CI d8a5e7c), 3.4 to 3.7 mV at the output, and 15.4, 14.7 and 14.9 dB
+with the 80 um drives (CI 4cd6295).
 
 ## Using it
 
@@ -277,8 +288,9 @@ supply line moves by 2.4 uV or less against 50 % duty (see the table above). Kee
 45 to 55 %.
 
 **Start-up.** The bias needs no start-up time after a 10 ms supply ramp (0 us at every corner). The
-divide-by-four powers up in any of its four states, and the supply line depends on which by up to
-8 dB (doc/states.txt). The supply figures start in the state that is worst at ff, 1.62 V, 85 C. The output creeps to its offset over about 60 us from
+divide-by-four powers up in any of its four states, and the supply line depends on which: by up to
+3.6 dB at ss_cold and 1.0 dB at ff, 1.62 V, 85 C (CI 4cd6295), and up to 8 dB at the other corners
+on the circuit before the 80 um drives (doc/states.txt). The output creeps to its offset over about 60 us from
 power-up and settles after a step with a time constant of about 10 us, so discard the first 70 us
 after power-up and allow about 60 us after a step.
 
@@ -309,17 +321,27 @@ sensitivity follows the MIM corner of Cf, as in the gain error table.
 
 These are open, and signoff/pending lists each with the runs that measured it:
 
-- The supply row at ff, 1.62 V, 85 C with low passives reads 60.0 dB (CI d8a5e7c), which the bench
-  reads to about 1 dB, so it is met without margin. Three shares of the supply line are over their
-  budgets (see Supply feedthrough at 20 kHz).
-- The nonlinearity at ff, 1.62 V, 85 C with low passives reads 0.439 % against 0.5 % (CI d8a5e7c),
+- The supply row at ff, 1.62 V, 85 C with low passives reads 61.49 to 62.44 dB over the four
+  start states with clk from the hub's clock buffer (CI 4cd6295). With the bench's own 2 ns pulse
+  it reads 60.37 to 62.75 dB (flattened supply decks, doc/notes/drive-resistance-supply-line.md),
+  so at q1 = 0, q2 = 1 with that clock it is met by less than the bench's 1 dB reading accuracy.
+  Two shares of the supply line are over their budgets (see Supply feedthrough at 20 kHz).
+- The nonlinearity at ff, 1.62 V, 85 C with low passives reads 0.430 % against 0.5 % (CI 4cd6295),
   but the output stack has no margin at the crossings (headroom bench on commit 990945e: the PMOS
   cascode inside triode at that crossing, loop gain at full scale 13.7 to 36.9 dB against 40 dB at
   three crossings). Three attempts at a stack that fits are recorded in
   doc/notes/headroom-ff-low-supply.md.
 - The input CM loop has 22.3 to 23.0 dB of gain against the 40 dB planned, 18.5 dB at the low end
-  of its swing at ff_hot (CI d8a5e7c), which sets the corner offsets and the input CM residue.
-- The supply row on the worst mismatch sample has been shown at tt only. `make mismatch` last ran
-  on the schematic at the old setting (ff_hot: 3 of 30 under 60 dB, offset 6.06 mV as mean and
-  3 sigma against the stretch row's 5 mV), and tt and ff at 1.62 V have never run with samples.
-- CI takes longer than its 30-minute aim (50.9 min on 8 cores and 372.8 CPU minutes, CI run of commit 65df714).
+  of its swing at ff_hot (loop bench, CI 4cd6295), which sets the corner offsets and the input CM
+  residue.
+- The supply row on the worst mismatch sample runs in CI at tt only, where sample 19 reads 60.81 dB.
+  At ff, 1.62 V, 85 C samples 1 to 7 read 62.25 to 63.37 dB from q1 = 1, q2 = 0 (commit 4cd6295);
+  the other 23 samples there, and every sample at ss_cold, ff_hot and tt at 1.62 V, have not run on
+  this circuit. `make mismatch` last ran on the schematic at the old setting (ff_hot: 3 of 30 under
+  60 dB, offset 6.06 mV as mean and 3 sigma against the stretch row's 5 mV).
+- At 1.8 and 1.98 V the supply figures come from q1 = 1, q2 = 0 alone. `make states`, which runs
+  all four states at every corner, last ran before the 80 um drives and with the pulse clock
+  (doc/states.txt, commit cb67da5).
+- CI takes longer than its 30-minute aim: 89.1 min on 8 cores and 484.5 CPU minutes (CI 4cd6295).
+  The supply bench's four start states at ff, 1.62 V, 85 C run one after the other in one deck,
+  and that deck starts after the 30 mismatch samples, so it sets the end of the run.

@@ -49,3 +49,7 @@ The "before" columns are the bench's own runs of the previous circuit: the hub c
 Releasing the reset's PMOS before its NMOS (rst behind an RC of about 20 ns, the drives' RC lengthened to follow it, 12 to 28 ns of PMOS-first over the corners with a 4.6 to 7.2 ns gap to the drives) lets the reset loop take up the PMOS gates' kick. It halved the part that both halves carry (1.15 mV) and the fold (7.9 uV), but the signed share rose to 7.2 uV, and the output line from (1, 0) read 15.4 uV. From (0, 0) with the hub's clock it read 60.94 dB against 61.74 dB without it, and from (0, 1) with the pulse 68.71 dB against 60.37 dB. It was not taken.
 
 A demodulator that joined each period's H and L samples with the hold at the next reset, so that no 500 kHz ripple reaches the filter, read 46.9 dB from (1, 0), 12 dB worse. Joining samples 1 us apart sums the 480 kHz sideband of the part that both halves carry and aliases it to 20 kHz at a gain of 2 sin(pi 20 kHz 1 us), 0.126, where the filter had attenuated it before the ADC folded it. A larger hold cuts the ripple but moves the output pole down with it (17.1 kHz at 4.4 pF with the resistor unchanged, demod_block bench), since the switched-capacitor pole dominates.
+
+## In CI
+
+The CI run of commit 4cd6295 (signoff's own supply deck, four states one after the other) read 61.98, 61.49, 61.62 and 62.44 dB from (1, 0), (1, 1), (0, 0) and (0, 1), within 0.7 dB of the flattened decks above; the same circuit moves that much between decks with the time steps alone. The same run read 65.0 dB at tt and 64.1 dB at ff_hot from (1, 0), against 68.2 and 67.8 dB in the CI run of commit d8a5e7c with the pulse clock and 20 um drives; which of the two changes lowered them has not been run apart. Both stay over the 60 dB row.
