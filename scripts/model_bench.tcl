@@ -509,6 +509,20 @@ proc model_bench::write_parameters {path parameters} {
     close $channel
 }
 
+# The parameter file that the records use at a corner, model/NAME.params
+proc model_bench::shipped_parameters {corner} {
+    variable root
+    set names {tt typical ss_cold ss_cold ff_hot ff_hot}
+    if {![dict exists $names $corner]} {
+        error "no shipped parameter file for corner $corner (model/ has typical, ss_cold and ff_hot)"
+    }
+    set path [file join $root model [dict get $names $corner].params]
+    if {![file readable $path]} {
+        error "no shipped parameter file $path"
+    }
+    return $path
+}
+
 proc model_bench::run_model {folder parameters_path input_path out_path} {
     variable root
     set binary [file join $folder mekchop.vvp]
@@ -536,12 +550,13 @@ proc model_bench::main {} {
     variable poly
     variable zero_window
     variable full_window
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VREFH SIGNOFF_VREFL} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VREFH SIGNOFF_VREFL SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }
     }
     set header $::env(SIGNOFF_HEADER)
+    set shipped [shipped_parameters $::env(SIGNOFF_CORNER)]
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
 
@@ -672,6 +687,14 @@ proc model_bench::main {} {
     puts [format "sens_transistor_mv = %.6g" [expr {1e3*$sens_transistor}]]
     puts [format "sens_model_mv = %.6g" [expr {1e3*$sens_model}]]
     puts [format "model_error_pct = %.4f" [error_pct $sens_model $sens_transistor]]
+
+    # The shipped parameter file of this corner, which the spectrum and sweep records use,
+    # against the same transistor run; the row judges it too.
+    set shipped_out [file join $folder shipped_out.txt]
+    run_model $folder $shipped $input_path $shipped_out
+    set sens_shipped [sensitivity [figures::columns $shipped_out 2] 1]
+    puts [format "shipped_sens_model_mv = %.6g" [expr {1e3*$sens_shipped}]]
+    puts [format "model_error_pct = %.4f" [error_pct $sens_shipped $sens_transistor]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model_bench.tcl"} {

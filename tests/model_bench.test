@@ -167,6 +167,24 @@ test model-garbled-parameters {the model refuses a garbled parameter file, and t
     removeFile input.txt
 } -returnCodes error -match glob -result {*the model failed:*cf_pf is not a number*}
 
+test shipped-files {each corner of the row has its own shipped parameter file} -body {
+    lmap corner {tt ss_cold ff_hot} {file tail [model_bench::shipped_parameters $corner]}
+} -result {typical.params ss_cold.params ff_hot.params}
+
+test shipped-unknown-corner {a corner with no shipped file fails} -body {
+    model_bench::shipped_parameters fs_hot
+} -returnCodes error -match glob -result {*no shipped parameter file for corner fs_hot*}
+
+test shipped-missing-file {a shipped file that is not there fails} -setup {
+    set saved $model_bench::root
+    set model_bench::root [makeDirectory empty_root]
+} -body {
+    model_bench::shipped_parameters tt
+} -cleanup {
+    set model_bench::root $saved
+    removeDirectory empty_root
+} -returnCodes error -match glob -result {*no shipped parameter file *typical.params*}
+
 test run-without-signoff {the bench outside signoff} -setup {
     unset -nocomplain ::env(SIGNOFF_HEADER)
 } -body {
