@@ -143,7 +143,25 @@ NOISE_AF ?= 1.26
 SEED ?= 1
 MODEL_CORNERS := tt ss_cold ff_hot
 
-.PHONY: model-tests spectrum sweep
+.PHONY: model-tests spectrum sweep params
+
+# The shipped parameter files, from the loop, headroom and model benches of the extracted
+# channel at each corner; the model bench compares the file it finds with the transistors,
+# so a file is replaced only once its three runs have passed.
+params: extracted
+	@mkdir -p build/params
+	@for corner in $(MODEL_CORNERS); do \
+		case $$corner in tt) file=model/typical.params;; *) file=model/$$corner.params;; esac; \
+		for bench in loop headroom model; do \
+			echo "$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner"; \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/params/$${bench}_$$corner.log 2>&1 \
+				|| { tail -20 build/params/$${bench}_$$corner.log; exit 1; }; \
+		done; \
+		tclsh scripts/params.tcl $$corner $$(git describe --always --dirty) build/params/loop_$$corner.log \
+			build/params/headroom_$$corner.log build/params/model_$$corner.log > build/params/$$corner.params || exit 1; \
+		cp build/params/$$corner.params $$file; \
+		echo "wrote $$file"; \
+	done
 
 build/model/mekchop.vvp: model/mekchop.sv model/run.sv
 	@mkdir -p build/model
