@@ -42,10 +42,17 @@ proc params::figures {path bench corner} {
                 if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $pair -> name value]} {
                     error "$path: cannot read \"[string trim $pair]\""
                 }
-                if {![string is double -strict $value]} {
+                # a figure printed more than once comes as its range, low..high
+                set values [split [string map {.. " "} $value]]
+                if {[llength $values] > 2 || [lsearch -not -exact $values ""] < 0} {
                     error "$path: $name is not a number: $value"
                 }
-                dict lappend found $name $value
+                foreach number $values {
+                    if {![string is double -strict $number]} {
+                        error "$path: $name is not a number: $value"
+                    }
+                    dict lappend found $name $number
+                }
             }
         }
     }
@@ -62,7 +69,7 @@ proc params::one {figures name path} {
     }
     set values [dict get $figures $name]
     if {[llength $values] != 1} {
-        error "$path: $name is printed [llength $values] times"
+        error "$path: $name is printed more than once"
     }
     return [lindex $values 0]
 }

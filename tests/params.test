@@ -48,7 +48,7 @@ test model-values {Cf with the layout's capacitance and the offset come from the
     list [entry cf_pf] [entry offset_mv]
 } -result {1.0137 0.4}
 
-test model-error-twice {the model bench's two model_error_pct lines are no parameter and pass} -body {
+test model-error-range {the model bench's two model_error_pct lines, printed as a range, are no parameter and pass} -body {
     near [entry e_pf] 0.01 1e-12
 } -result 1
 
@@ -70,7 +70,15 @@ test garbled {a value with a stray letter} -body {
 
 test printed-twice {a parameter printed twice is refused} -body {
     entry a0_db params_headroom.log params_model_twice.log
-} -returnCodes error -match glob -result {*beta is printed 2 times*}
+} -returnCodes error -match glob -result {*beta is printed more than once*}
+
+test range-needed {a parameter printed as a range is refused} -body {
+    params::one [params::figures [file join $cases params_model_range.log] model tt] cf_pf model.log
+} -returnCodes error -match glob -result {*cf_pf is printed more than once*}
+
+test range-garbled {three dots} -body {
+    params::figures [file join $cases params_model_dots.log] model tt
+} -returnCodes error -match glob -result {*cf_pf is not a number: 1.0137...1.02*}
 
 test missing-value {a model line without vp} -body {
     params::one [dict create cf_pf 1.0] vp model.log
