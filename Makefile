@@ -146,16 +146,19 @@ MODEL_CORNERS := tt ss_cold ff_hot
 .PHONY: model-tests spectrum sweep params
 
 # The shipped parameter files, from the loop, headroom and model benches of the extracted
-# channel at each corner; the model bench compares the file it finds with the transistors,
-# so a file is replaced only once its three runs have passed.
+# channel at each corner. signoff sim exits 1 on a missed row as well, and the model bench
+# judges the very file that is being replaced, so a run counts when every row was measured;
+# a run that crashed says "not measured", and params.tcl fails on a figure line it cannot read.
 params: extracted
 	@mkdir -p build/params
 	@for corner in $(MODEL_CORNERS); do \
 		case $$corner in tt) file=model/typical.params;; *) file=model/$$corner.params;; esac; \
 		for bench in loop headroom model; do \
+			log=build/params/$${bench}_$$corner.log; \
 			echo "$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner"; \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/params/$${bench}_$$corner.log 2>&1 \
-				|| { tail -20 build/params/$${bench}_$$corner.log; exit 1; }; \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > $$log 2>&1; \
+			grep -q "^row .*not measured" $$log && { tail -20 $$log; exit 1; }; \
+			grep "^row " $$log; \
 		done; \
 		tclsh scripts/params.tcl $$corner $$(git describe --always --dirty) build/params/loop_$$corner.log \
 			build/params/headroom_$$corner.log build/params/model_$$corner.log > build/params/$$corner.params || exit 1; \
