@@ -327,6 +327,11 @@ and fold benches on their converged setting. "Sim c7de2d3" is
      - Met with clk from the hub's clock buffer: 61.74 to 62.41 dB over the four start states
        (extracted, doc/notes/drive-resistance-supply-line.md); 60.37 to 62.75 dB with the bench's
        pulse, inside the bench's 1 dB at (0, 1).
+   * - 22
+     - Shipped model files lacked the layout's 13.7 fF across Cf: +1.95 to +2.32 %.
+     - serious
+     - Files from extracted block runs (make params); the model bench judges them.
+     - +0.11 to +0.51 % (doc/notes/model-parameter-files.md).
 
 Smaller points taken into the plan: with feedback from op alone the loop gain is beta·A_dm/2, so
 40 dB at full scale needs about 70 dB of differential OTA gain, not 63. The model carries the

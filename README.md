@@ -46,22 +46,25 @@ netlist with estimated wire loads in every column, and signoff's own lines call 
   The start-up bench runs the bias alone, which is not drawn.
 - Schematic: the CI run on commit 76ab06f, with the rows on the charge amplifier's netlist and the
   supply and fold benches at gear, reltol 1e-4, which is not converged (marked a).
-- Model: the real-number SystemVerilog model (model/), in the CI run of commit 4cd6295 for its
-  agreement row, and in `make spectrum` and `make sweep` on commit 3c29f26 for its records (before
-  the filter and hold of commit a46f1bf, whose values the parameter files now carry).
+- Model: the real-number SystemVerilog model (model/) with its shipped parameter files, written by
+  `make params` on commit a2616d3 from block runs of the extracted channel. Its sensitivity and
+  agreement are from signoff sim of the model bench at each corner (commit 14fd187's netlists,
+  the circuit of commit 4cd6295), and its records from `make spectrum` and `make sweep` on commit
+  a77f5a8. The CI run of commit 4cd6295 judged only the parameters that the bench writes for
+  itself, which read +0.21 / +0.68 / +0.18 %.
 
 | row | limit | extracted | schematic | model |
 |---|---|---|---|---|
-| sensitivity per +100 fF | 170 to 230 mV | 193.8 / 172.1 / 218.5 | 198.0 / 175.3 / 224.3 | 194.3 / 173.2 / 219.2 |
-| model sensitivity against the transistors | 2 % max | | | +0.21 / +0.68 / +0.18 |
+| sensitivity per +100 fF | 170 to 230 mV | 193.8 / 172.1 / 218.5 | 198.0 / 175.3 / 224.3 | 194.1 / 173.0 / 219.1 |
+| model sensitivity against the transistors | 2 % max | | | +0.11 / +0.51 / +0.11 |
 | sensitivity drift over 1.62 to 1.98 V and -40 to 85 C | +-2 % | -0.23 to 0.16 / -0.43 to 0.29 / -0.15 to 0.35 | -0.21 to 0.15 / -0.42 to 0.13 / -0.19 to 0.96 | |
 | offset, mean and 3 sigma of 30 mismatch samples at tt | +-15 mV (stretch +-5) | -1.74 to 3.12 | -2.00 to 2.17 | |
 | 20 mV, 20 kHz supply tone rejection | 60 dB min | 65.0 / 67.4 to 70.9 (four states) / 64.1 | 67.2 / 68.6 / 65.3 (a) | |
 | the same, worst of 30 mismatch samples at tt | 60 dB min | 60.8 (sample 19), all 30 met | 59.6, unmet (a) | |
 | the same at ff, 1.62 V, 85 C | 60 dB min | 61.5 to 62.4 (four states) | | |
-| nonlinearity over +-360 fF | 0.5 % max | 0.152 / 0.159 / 0.170 | 0.138 / 0.105 / 0.194 | 0.064 / 0.182 / 0.118 (long sweep) |
+| nonlinearity over +-360 fF | 0.5 % max | 0.152 / 0.159 / 0.170 | 0.138 / 0.105 / 0.194 | 0.061 / 0.174 / 0.115 (long sweep) |
 | the same at ff, 1.62 V, 85 C | 0.5 % max | 0.430 | 0.821, unmet | |
-| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.99 / 1.51 | 1.26 / 0.98 / 1.54 | 7.5 ug/rtHz floor at tt |
+| input-referred noise above 1 kHz (estimate) | 5 aF/rtHz max | 1.25 / 0.99 / 1.51 | 1.26 / 0.98 / 1.54 | 7.6 ug/rtHz floor at tt |
 | power from supply and references, at tt | 1.6 mW max | 0.686 | 0.687 | |
 | differential loop phase margin at the charge amplifier's feedback factor | 60 deg min | 89.4 / 89.3 / 89.6 | 89.6 / 89.5 / 89.8 | |
 | output CM loop phase margin | 60 deg min | 103.2 / 102.3 / 104.0 | 105.8 / 104.8 / 106.9 | |
@@ -178,8 +181,8 @@ Each is listed with its runs in `signoff/pending`.
 | netlist/ | one block a file: bias, ota, cmfb, icmfb, switch, chargeamp, demod, phasegen, lpf and the channel mekchop |
 | bench/ | ngspice decks; the channel benches share rig.spice (sources in fixture.spice, sensor in sensor.spice, hub ADC in hub_adc.spice) |
 | layout/ | the Magic script of the drawn charge amplifier |
-| model/ | the real-number SystemVerilog model and its runner |
-| scripts/ | Tcl post-processors (tone rejection, nonlinearity, noise estimate, start-up time, finger merge), plot scripts |
+| model/ | the real-number SystemVerilog model, its runner and the parameter files that `make params` writes |
+| scripts/ | Tcl post-processors (tone rejection, nonlinearity, noise estimate, start-up time, finger merge, model bench, parameter files), plot scripts |
 | tests/ | tests of the post-processors, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations (the channel, the drawn charge amplifier), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, crossings and mismatch records, plots |

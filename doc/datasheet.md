@@ -82,8 +82,9 @@ Runs named below:
 |---|---|---|---|---|---|
 | sensitivity per +100 fF (mV) | 170 to 230 | 193.82 | 172.08 | 218.46 | extracted, CI 4cd6295 |
 | | | 198.0 | 175.3 | 224.3 | schematic, CI 76ab06f |
-| | | 194.27 | 173.24 | 219.24 | model, with its parameters from the extracted channel, CI 4cd6295 |
-| model against transistors (%) | 2 max | +0.21 | +0.68 | +0.18 | model and extracted, CI 4cd6295 |
+| | | 194.08 | 172.95 | 219.09 | model, shipped parameter files (make params on commit a2616d3), model bench by signoff sim on commit 14fd187 |
+| model against transistors (%) | 2 max | +0.11 | +0.51 | +0.11 | the same runs, against the extracted channel's 193.86, 172.07 and 218.84 mV |
+| | | +0.21 | +0.68 | +0.18 | the model bench's own parameters, CI 4cd6295 |
 | sensitivity change over supply and temperature (%) | +-2 | -0.23 to 0.16 | -0.43 to 0.29 | -0.15 to 0.35 | extracted, CI 4cd6295 |
 | offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.74 to 3.12 | | | extracted, CI 4cd6295 |
 | offset, nominal sample (mV) | | 0.74 | -2.15 | 4.07 | extracted, CI 4cd6295 |
@@ -94,7 +95,7 @@ Runs named below:
 | nonlinearity over +-360 fF (% of full scale) | 0.5 max | 0.152 | 0.159 | 0.170 | extracted, CI 4cd6295 |
 | the same at ff, 1.62 V, 85 C (% of full scale) | 0.5 max | | | 0.430 | extracted, CI 4cd6295 |
 | input-referred noise above 1 kHz, estimate (aF/rtHz) | 5 max | 1.25 | 0.99 | 1.51 | extracted, CI 4cd6295 |
-| noise floor of the 1 g, 34 Hz spectrum (ug/rtHz) | | 7.5 | | | model, `make spectrum` on commit 3c29f26 |
+| noise floor of the 1 g, 34 Hz spectrum (ug/rtHz) | | 7.6 | | | model, `make spectrum` on commit a77f5a8 |
 | power from supply and references (mW) | 1.6 max, at tt | 0.686 | 0.478 | 1.022 | extracted, CI 4cd6295 (the row is at tt; ss_cold and ff_hot from the same channel bench) |
 | differential loop phase margin (deg) | 60 min | 89.4 | 89.3 | 89.6 | extracted, CI 4cd6295 |
 | output CM loop phase margin (deg) | 60 min | 103.2 | 102.3 | 104.0 | extracted, CI 4cd6295 |
@@ -170,10 +171,13 @@ The MIM corner is by far the largest part. It leaves the rest of the channel -4.
 +1.4 % at ff_hot inside the +-15 % window. The schematic reads 198.0, 175.3 and 224.3 mV in CI
 76ab06f, which is the same split without the layout's share. The model carries the same terms (Cf,
 L, T, K, e, the settling window, the demodulator and the filter with the ADC's load), so its
-agreement row (+0.46 % at worst, at ss_cold, CI daf2a70) checks this table. Its parameters come
-from the extracted channel itself (the OTA's gain from the change of op - on over the change of
-elp - eln between the halves, T from how far the inputs' common mode follows a step of op), so its
-loop gain and T differ slightly from the loop bench's.
+agreement row checks this table. The row judges two parameter sets at each corner. The model
+bench's own come from the extracted channel itself (the OTA's gain from the change of op - on over
+the change of elp - eln between the halves, T from how far the inputs' common mode follows a step
+of op), so its loop gain and T differ slightly from the loop bench's. The shipped files, which the
+spectrum and sweep use, take Cf with the layout's capacitance, K, e and the offsets from the same
+run and the loop gains, tau and T from the loop and headroom benches (`make params`); they read
++0.11, +0.51 and +0.11 % against the extracted channel (signoff sim model on commit 14fd187).
 
 ### Offset
 
@@ -214,8 +218,8 @@ given as the input-referred density it would make alone. The parts add as square
 
 The bench does not part the OTA from the input CM loop. At ss_cold and ff_hot the totals are 0.98
 and 1.54 aF/rtHz (CI 76ab06f). The model's spectrum gives the floor in ug/rtHz
-(7.5 ug/rtHz over 1 to 5 kHz with the tt estimate of 1.26 aF/rtHz injected, `make spectrum` on
-commit 3c29f26). That is 7.4 % above the injected 7.0 ug/rtHz, because the hub ADC's 100 kHz
+(7.59 ug/rtHz over 1 to 5 kHz with the tt estimate of 1.26 aF/rtHz injected, `make spectrum` on
+commit a77f5a8). That is 8.4 % above the injected 7.0 ug/rtHz, because the hub ADC's 100 kHz
 sampling folds the model's noise between 50 and 500 kHz into the band (doc/spectrum.txt).
 
 ### Supply feedthrough at 20 kHz

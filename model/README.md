@@ -109,11 +109,11 @@ minute. The 14.6 ms sweep takes about 2 s a corner.
 
 doc/spectrum.txt and doc/plots/spectrum_34hz.png come from `make spectrum`, doc/sweep.txt from
 `make sweep`. The spectrum's floor is read at the hub ADC's rate, as the hub would see it, and
-there it reads 7.52 ug/rtHz against the 7.0 ug/rtHz injected (1.26 aF/rtHz over 180 fF/g), 7.4 %
+there it reads 7.59 ug/rtHz against the 7.0 ug/rtHz injected (1.26 aF/rtHz over 180 fF/g), 8.4 %
 high. A 0.27 s run with the same parameters, noise and seed, read every 1 us instead
 (`+out_step_ns=1000`, the last 2^18 samples), gives 7.01 ug/rtHz. The excess is therefore the noise
 between 50 and 500 kHz, which the 20 kHz filter only partly removes and the ADC's 100 kHz sampling
-folds into the band. HD2 reads at the noise in its own bins, and HD3 (-79 dBc at tt) is what
+folds into the band. HD2 reads at the noise in its own bins, and HD3 (-79.7 dBc at tt) is what
 `a0_fs_db` predicts for a cubic term, c·a²/4 with c = (1/L_fs - 1/L_0)/(0.41 V)².
 
 ## The testbench
@@ -151,8 +151,8 @@ five sensitivity checks and the residue check with the sign reversed.
 - Noise is one white density on dC. The supply and its tones, switch leakage, temperature and
   mismatch are not modelled.
 
-With the channel deck's stimulus (tests/cases/model_channel.pwl, averages over 50 to 70 and 110
-to 130 us) the parameter files here give 197.6, 176.0 and 223.8 mV per +100 fF at tt, ss_cold and
-ff_hot. The transistor channel on the schematic read 198.0, 175.3 and 224.3 mV in the CI run of
-commit 76ab06f, whose netlists are those of commit c7de2d3. The model bench makes the comparison
-that counts.
+With the model bench's stimulus (0 for 70 us, then +100 fF, averages over 50 to 70 and 110 to
+130 us) the shipped files give 194.08, 172.95 and 219.09 mV per +100 fF at tt, ss_cold and ff_hot,
+against 193.86, 172.07 and 218.84 mV for the extracted channel in the same runs (signoff sim
+signoff/mekchop.toml model on commit 14fd187): +0.11, +0.51 and +0.11 %
+(doc/notes/model-parameter-files.md).
