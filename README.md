@@ -43,15 +43,15 @@ netlist with estimated wire loads in every column, and signoff's own lines call 
   setting. The supply bench drives clk through the hub's clock buffer (two clkinv_4 of the kit's hd
   library on the toned vdd, vdd straight from its source) and, at the low supply, runs from each of
   the four divide-by-four start states, every one judged; elsewhere it starts in q1 = 1, q2 = 0.
-  The start-up bench runs the bias alone, which is not drawn.
+  The start-up bench runs the bias alone, which is not drawn. The CI run of commit 4b3b477, the
+  same circuit, read every figure of this column as shown.
 - Schematic: the CI run on commit 76ab06f, with the rows on the charge amplifier's netlist and the
   supply and fold benches at gear, reltol 1e-4, which is not converged (marked a).
 - Model: the real-number SystemVerilog model (model/) with its shipped parameter files, written by
   `make params` on commit a2616d3 from block runs of the extracted channel. Its sensitivity and
-  agreement are from signoff sim of the model bench at each corner (commit 14fd187's netlists,
-  the circuit of commit 4cd6295), and its records from `make spectrum` and `make sweep` on commit
-  a77f5a8. The CI run of commit 4cd6295 judged only the parameters that the bench writes for
-  itself, which read +0.21 / +0.68 / +0.18 %.
+  agreement are from the CI run of commit 4b3b477, whose model_agreement row judges these files
+  and the parameters that the model bench writes for itself (+0.21 / +0.68 / +0.18 %), and its
+  records from `make spectrum` and `make sweep` on commit a77f5a8.
 
 | row | limit | extracted | schematic | model |
 |---|---|---|---|---|
@@ -114,11 +114,14 @@ KLayout's Python module under `PYTHON_EXE`. Only a run whose last line is SIGNOF
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
 `make test` prints at its end.
 
-The whole `.ci/run` on the extracted core with the converged supply bench took 89.1 min on this
-machine's 8 cores and 484.5 CPU minutes of user and system time (483.2 and 1.3) (`time bash
-.ci/run` on commit 4cd6295, in a fresh clone with an empty HOME; both configurations SIGNOFF PASS).
-One other ngspice run of this project, the reltol 1e-6 check below, shared the machine for the
-first half hour. The supply bench now runs the four divide-by-four states one after the other at
+The whole `.ci/run` on the extracted core with the converged supply bench took 96.4 min on this
+machine's 8 cores and 553.3 CPU minutes of user and system time (552.2 and 1.1) (`time bash
+.ci/run` on commit 4b3b477, in a fresh clone with an empty HOME, nothing else running; both
+configurations SIGNOFF PASS). Its planted faults took 235 s of that, the model file's fault among
+them. The run of commit 4cd6295, the same circuit without that fault, took 89.1 min and 484.5 CPU
+minutes while one other ngspice run of this project, the reltol 1e-6 check below, shared the
+machine for the first half hour; the two runs were not side by side, so the difference between
+them is not a measured speed change. The supply bench now runs the four divide-by-four states one after the other at
 ss_cold and at ff, 1.62 V, 85 C, and signoff starts those two decks after the 30 mismatch samples,
 so the last 35 minutes run on two cores and set the end. The run of commit 65df714, with one start
 state everywhere and the bench's pulse clock, took 50.9 min and 372.8 CPU minutes on the same
@@ -171,7 +174,7 @@ Each is listed with its runs in `signoff/pending`.
   doc/notes/headroom-ff-low-supply.md.
 - The supply row on the worst mismatch sample runs in CI at tt. At ff, 1.62 V, 85 C seven samples
   have run (62.25 to 63.37 dB); `make mismatch` has not run on this circuit.
-- CI takes 89 min against its 30-minute aim, which leaves little of the 120-minute limit on a
+- CI takes 89 to 96 min against its 30-minute aim, which leaves little of the 120-minute limit on a
   slower machine; the supply bench's four start states, run one after the other, set its end.
 
 ## Layout of the repository

@@ -68,6 +68,9 @@ Runs named below:
   vdd straight from its source. At the low supply the supply bench runs from each of the four
   divide-by-four start states and every line is judged; at 1.8 and 1.98 V it starts in q1 = 1,
   q2 = 0.
+- CI 4b3b477 is the same on commit 4b3b477, the same circuit with the model's parameter files
+  from the extracted channel; its figures equal CI 4cd6295's wherever both ran, and its
+  model_agreement row judges the shipped files as well.
 - CI d8a5e7c is the CI run on commit d8a5e7c, before the 80 um NMOS drives, with the bench's own
   2 ns pulse clock and the supply bench in q1 = 1, q2 = 0 only.
 - CI daf2a70 is the CI run on commit daf2a70, before the switch-gate rail moved to 1.51 V with the
@@ -82,9 +85,9 @@ Runs named below:
 |---|---|---|---|---|---|
 | sensitivity per +100 fF (mV) | 170 to 230 | 193.82 | 172.08 | 218.46 | extracted, CI 4cd6295 |
 | | | 198.0 | 175.3 | 224.3 | schematic, CI 76ab06f |
-| | | 194.08 | 172.95 | 219.09 | model, shipped parameter files (make params on commit a2616d3), model bench by signoff sim on commit 14fd187 |
+| | | 194.08 | 172.95 | 219.09 | model, shipped parameter files (make params on commit a2616d3), model bench, CI 4b3b477 |
 | model against transistors (%) | 2 max | +0.11 | +0.51 | +0.11 | the same runs, against the extracted channel's 193.86, 172.07 and 218.84 mV |
-| | | +0.21 | +0.68 | +0.18 | the model bench's own parameters, CI 4cd6295 |
+| | | +0.21 | +0.68 | +0.18 | the model bench's own parameters, CI 4b3b477 |
 | sensitivity change over supply and temperature (%) | +-2 | -0.23 to 0.16 | -0.43 to 0.29 | -0.15 to 0.35 | extracted, CI 4cd6295 |
 | offset, mean and 3 sigma of 30 samples (mV) | +-15 (stretch +-5) | -1.74 to 3.12 | | | extracted, CI 4cd6295 |
 | offset, nominal sample (mV) | | 0.74 | -2.15 | 4.07 | extracted, CI 4cd6295 |
@@ -177,7 +180,7 @@ the change of elp - eln between the halves, T from how far the inputs' common mo
 of op), so its loop gain and T differ slightly from the loop bench's. The shipped files, which the
 spectrum and sweep use, take Cf with the layout's capacitance, K, e and the offsets from the same
 run and the loop gains, tau and T from the loop and headroom benches (`make params`); they read
-+0.11, +0.51 and +0.11 % against the extracted channel (signoff sim model on commit 14fd187).
++0.11, +0.51 and +0.11 % against the extracted channel (CI 4b3b477).
 
 ### Offset
 
@@ -346,6 +349,7 @@ These are open, and signoff/pending lists each with the runs that measured it:
 - At 1.8 and 1.98 V the supply figures come from q1 = 1, q2 = 0 alone. `make states`, which runs
   all four states at every corner, last ran before the 80 um drives and with the pulse clock
   (doc/states.txt, commit cb67da5).
-- CI takes longer than its 30-minute aim: 89.1 min on 8 cores and 484.5 CPU minutes (CI 4cd6295).
+- CI takes longer than its 30-minute aim: 96.4 min on 8 cores and 553.3 CPU minutes (CI 4b3b477),
+  89.1 min and 484.5 CPU minutes in CI 4cd6295.
   The supply bench's four start states at ff, 1.62 V, 85 C run one after the other in one deck,
   and that deck starts after the 30 mismatch samples, so it sets the end of the run.

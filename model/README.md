@@ -153,6 +153,6 @@ five sensitivity checks and the residue check with the sign reversed.
 
 With the model bench's stimulus (0 for 70 us, then +100 fF, averages over 50 to 70 and 110 to
 130 us) the shipped files give 194.08, 172.95 and 219.09 mV per +100 fF at tt, ss_cold and ff_hot,
-against 193.86, 172.07 and 218.84 mV for the extracted channel in the same runs (signoff sim
-signoff/mekchop.toml model on commit 14fd187): +0.11, +0.51 and +0.11 %
+against 193.86, 172.07 and 218.84 mV for the extracted channel in the same runs (the model bench
+in the CI run of commit 4b3b477): +0.11, +0.51 and +0.11 %
 (doc/notes/model-parameter-files.md).
