@@ -24,4 +24,4 @@ The model bench now runs the model with the shipped file of its corner on the sa
 
 signoff sim exits 1 on a missed row, and the model bench judges the file that `make params` replaces, so the target counts a run once all its rows were measured and fails on a run that was not.
 
-On the same transistor runs the generated files (make params on commit a2616d3) read 194.08, 172.95 and 219.09 mV: +0.11, +0.51 and +0.11 %. With dC held at 0 and at +100 fF from t = 0 and vdiff averaged over 80 to 90 us, they read 195.50, 174.13 and 220.84 mV, against 195.3, 174.0 and 220.4 mV for the extracted channel with the bench sensor, the hub ADC and the references through 100 ohm over the same window, where the old files read 199.0, 177.1 and 225.7 mV.
+On the same transistor runs the generated files (make params on commit a2616d3) read 194.08, 172.95 and 219.09 mV: +0.11, +0.51 and +0.11 %. With dC held at 0 and at +100 fF from t = 0 and vdiff averaged over 80 to 90 us (model only, vvp on model/run.sv), they read 195.50, 174.13 and 220.84 mV, where the old files read 199.02, 177.11 and 225.74 mV. The extracted channel read 195.3, 174.0 and 220.4 mV over that window (bench sensor, hub ADC, references through 100 ohm) in the run of commit 4cd6295's circuit that first showed the fault; that transistor run was not repeated here.
